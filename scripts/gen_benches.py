@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Type out the macro-level testbenches and their expected reads from operation lists."""
+
+import argparse
+import pathlib
+
+PERIOD = 10.0      # ns, 100 MHz
+FIRST_EDGE = 20.0  # ns, first rising clock edge; reset is released 5 ns before it
+CAL_CYCLES = 18    # edges left to calibration before the first access
+EDGE = 0.1         # ns, stimulus rise and fall
+PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/replica_column.spice"]
+
+FAR, NEAR = 255, 3                                # row 63 select 3, row 0 select 3
+MARCH_ADDRESSES = [3, 7, 131, 251, 252, 253, 254, 255]
+DRIVEN_ROWS = {"whole": (0, 1, 32, 62, 63), "far_bit": (63,)}
+
+
+def march_cminus(addresses):
+    zero, one = 0x00, 0xFF
+    up, down = addresses, addresses[::-1]
+    ops = [("W", a, zero) for a in up]
+    for order, (read, write) in ((up, (zero, one)), (up, (one, zero)), (down, (zero, one)), (down, (one, zero))):
+        for a in order:
+            ops += [("R", a, read), ("W", a, write)]
+    return ops + [("R", a, zero) for a in up]
+
+
+# Each operation is (kind, address, data): W writes data, R expects data, H expects that dout
+# still holds data after the write in the same cycle.
+BENCHES = {
+    "function": dict(top="whole", bits=range(8), ops=[
+        ("W", FAR, 0xA5), ("W", NEAR, 0x5A), ("R", FAR, 0xA5),
+        ("W", FAR - 1, 0x5A), ("R", FAR, 0xA5),          # read after opposite data on the same bits
+        ("R", NEAR, 0x5A), ("WH", FAR, 0x0F, 0x5A),        # a write leaves dout alone
+        ("R", FAR, 0x0F), ("R", FAR - 1, 0x5A)]),
+    "march": dict(top="whole", bits=range(8), ops=march_cminus(MARCH_ADDRESSES)),
+    "power": dict(top="whole", bits=range(8), ops=[("W", FAR, 0x00), ("R", FAR, 0x00)] + [
+        op for k in range(4) for op in (("W", FAR, 0xFF if k % 2 == 0 else 0x00), ("R", FAR, 0xFF if k % 2 == 0 else 0x00))]),
+    "access": dict(top="far_bit", bits=[7], ops=[("W", FAR, 0x00), ("R", FAR, 0x00), ("W", FAR, 0xFF), ("R", FAR, 0xFF),
+                                                 ("W", FAR, 0x00), ("R", FAR, 0x00)]),
+    "split": dict(top="far_bit", bits=[7], ops=[("W", FAR, 0x00), ("R", FAR, 0x00), ("W", FAR, 0xFF), ("R", FAR, 0xFF)]),
+}
+
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def pwl(levels, times):
+    """A PWL of logic levels that change at the given times, as text scaled by {vdd}."""
+    points, state = ["0 0"], 0
+    for time, level in zip(times, levels):
+        if level != state:
+            points += [f"{time:.3f}n {'{vdd}' if state else 0}", f"{time + EDGE:.3f}n {'{vdd}' if level else 0}"]
+            state = level
+    return "PWL(" + " ".join(points) + ")"
+
+
+class Plan:
+    def __init__(self, name, top, bits, ops):
+        self.name, self.top, self.bits, self.ops = name, top, list(bits), ops
+        self.first = CAL_CYCLES
+        self.end = edge(self.first + len(ops) + 1) + 2.0
+
+    def inputs(self):
+        """Levels of each input, set half a cycle before the edge that samples them."""
+        changes = {"ce": [], "we": [], **{f"a{i}": [] for i in range(8)}, **{f"d{i}": [] for i in range(8)}}
+        times = []
+        for index, (kind, address, data, *_) in enumerate(self.ops):
+            times.append(edge(self.first + index) - PERIOD / 2)
+            write = kind.startswith("W")
+            changes["ce"].append(1)
+            changes["we"].append(int(write))
+            for i in range(8):
+                changes[f"a{i}"].append(address >> i & 1)
+                changes[f"d{i}"].append(data >> i & 1 if write else 0)
+        times.append(edge(self.first + len(self.ops)) - PERIOD / 2)
+        for key in changes:
+            changes[key].append(0)
+        return times, changes
+
+    def checks(self):
+        """(sample time, expected byte, label): dout is taken by the output flop at the next edge."""
+        found = []
+        for index, (kind, address, data, *rest) in enumerate(self.ops):
+            when = edge(self.first + index + 1) + PERIOD / 2
+            if kind == "R":
+                found.append((when, data, f"read {address}"))
+            elif kind == "WH":
+                found.append((when, rest[0], f"hold over write {address}"))
+        return found
+
+    def deck(self):
+        ports = ["clk", "rst_n", "ce", "we", *(f"a{i}" for i in range(8)), *(f"d{i}" for i in range(8))]
+        ports += [f"dout{b}" for b in self.bits] + ["ready", "cal_fail", "trim0", "trim1", "trim2", "trim3", "vdd", "0"]
+        times, changes = self.inputs()
+        out = [f"tsuru-buffer {self.name} testbench, {self.top.replace('_', '-')} top",
+               f".include $ROOT/array/tsuru_{self.top}.spice"]
+        out += [f".include $ROOT/{path}" for path in PARENTS]
+        out += ["", "* SUPPLIES",
+                "* the macro has its own supply so its current excludes the stimulus buffers",
+                "Vmacro vdd 0 PWL(0 0 2n {vdd})",
+                "Vbench vdrv 0 PWL(0 0 2n {vdd})", "",
+                "* STIMULUS THROUGH KIT BUFFERS",
+                f"Vclk clk_s 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
+                f"Vrst rst_n_s 0 PWL(0 0 {FIRST_EDGE - 5}n 0 {FIRST_EDGE - 5 + EDGE}n {{vdd}})"]
+        for key, levels in changes.items():
+            out.append(f"V{key} {key}_s 0 {pwl(levels, times)}")
+        for port in ports[:20]:
+            size = 8 if port == "clk" else 2
+            out.append(f"Xb{port} {port}_s 0 0 vdrv vdrv {port} sky130_fd_sc_hd__buf_{size}")
+        out += ["", "* MACRO", "Xdut " + " ".join(ports) + f" tsuru_{self.top}", "", "* OUTPUT LOADS"]
+        for b in self.bits:
+            out += [f"Xq{b} clk dout{b} 0 0 vdrv vdrv q{b} sky130_fd_sc_hd__dfxtp_1", f"Cq{b} dout{b} 0 10f"]
+        measures, waves = self.measures()
+        out += ["", "* ANALYSIS", f".tran 20p {self.end:.1f}n", *measures]
+        out += [".control", "set num_threads=1", "run", "wrdata waves.txt " + " ".join(waves), "quit", ".endc", ".end"]
+        return "\n".join(out) + "\n"
+
+    def measures(self):
+        first = edge(self.first) - 1.0
+        lines = [f"meas tran cal_fail_v find v(cal_fail) at={first}n",
+                 f"meas tran ready_v find v(ready) at={first}n",
+                 *(f"meas tran trim{i}_v find v(trim{i}) at={first}n" for i in range(4)),
+                 "meas tran t_ready when v(ready)=0.5*vdd rise=1"]
+        for number, (when, _, _) in enumerate(self.checks()):
+            lines += [f"meas tran s{number}_{b} find v(q{b}) at={when}n" for b in self.bits]
+        for number, index in enumerate(i for i, op in enumerate(self.ops) if op[0] == "R"):
+            t_edge = edge(self.first + index)
+            window = f"from={t_edge - 1}n to={t_edge + PERIOD}n"
+            if self.name == "access" and number:
+                direction = "rise" if self.ops[index][2] else "fall"
+                lines += [f"meas tran tc{number} when v(clk)=0.5*vdd rise=1 {window}",
+                          f"meas tran td{number} when v(dout7)=0.5*vdd {direction}=1 {window}"]
+            if self.name == "split":
+                at = f"when v(xdut.sae)=0.5*vdd rise=1 {window}"
+                lines += [f"meas tran dp{number} find v(xdut.dl7_s) {at}", f"meas tran dn{number} find v(xdut.dlb7_s) {at}"]
+        if self.name == "power":
+            lines.append(f"meas tran i_avg avg i(vmacro) from={edge(self.first + 2)}n to={edge(self.first + len(self.ops))}n")
+        waves = ["v(xdut.start)", "v(xdut.rwl_en)", *(f"v(xdut.code{i})" for i in range(4))]
+        waves += [f"v(xdut.wl{row}_d)" for row in (DRIVEN_ROWS[self.top])]
+        return [".meas" + line[4:].replace("0.5*vdd", "'0.5*vdd'") for line in lines], waves
+
+
+def expected(plan):
+    lines = [f"# generated by scripts/gen_benches.py; sample, time_ns, expected byte, bits, label"]
+    lines.append(f"bits {' '.join(map(str, plan.bits))}")
+    lines.append(f"first_edge_ns {edge(plan.first):.3f}")
+    lines.append(f"reset_edge_ns {FIRST_EDGE:.3f}")
+    lines.append(f"period_ns {PERIOD:.3f}")
+    lines.append(f"rows {' '.join(map(str, DRIVEN_ROWS[plan.top]))}")
+    for number, (when, data, label) in enumerate(plan.checks()):
+        lines.append(f"check {number} {when:.3f} {data:#04x} {label}")
+    for index, (kind, address, *_) in enumerate(plan.ops):
+        lines.append(f"access {edge(plan.first + index):.3f} {address >> 2}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args(argv)
+    for name, settings in BENCHES.items():
+        plan = Plan(name, **settings)
+        folder = pathlib.Path(args.out)
+        (folder / f"{name}.sp").write_text(plan.deck())
+        (folder / f"{name}.expect").write_text(expected(plan))
+
+
+if __name__ == "__main__":
+    main()
