@@ -37,10 +37,22 @@ Xpo act echo vss vss vdd vdd pre_i sky130_fd_sc_hd__or2_1
 Xpb pre_i vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_16
 Xwe act pre_n vss vss vdd vdd start sky130_fd_sc_hd__and2_2
 Xec twl vss vss vdd vdd echo sky130_fd_sc_hd__buf_1
-Xwt start vdd vss vss vdd vdd tw_en sky130_fd_sc_hd__and2_2
 Xtn trial vss vss vdd vdd ntrial sky130_fd_sc_hd__inv_1
-Xwa start ntrial vss vss vdd vdd wl_en_arr sky130_fd_sc_hd__and2_2
-Xwr start trial vss vss vdd vdd rwl_en sky130_fd_sc_hd__and2_2
+Xwa start_d ntrial vss vss vdd vdd wl_en_arr sky130_fd_sc_hd__and2_2
+Xwr start_d trial vss vss vdd vdd rwl_en sky130_fd_sc_hd__and2_2
+
+* WORDLINE LAUNCH
+* The array and replica wordlines start after a copy of the sense-enable buffers and read gate, and
+* three more buffers, while the timing wordline that starts the delay line leaves at once. The delay
+* line then times bitline development alone, because its fixed part and the sense-enable buffers are
+* spent while the wordlines rise. The timing wordline falls with start_d, after the array wordline.
+Xl1 start vss vss vdd vdd start_b sky130_fd_sc_hd__buf_4
+Xl2 start_b vdd vss vss vdd vdd start_g sky130_fd_sc_hd__and2_1
+Xl3 start_g vss vss vdd vdd start_8 sky130_fd_sc_hd__buf_8
+Xl4 start_8 vss vss vdd vdd start_l4 sky130_fd_sc_hd__buf_2
+Xl5 start_l4 vss vss vdd vdd start_l5 sky130_fd_sc_hd__buf_2
+Xl6 start_l5 vss vss vdd vdd start_d sky130_fd_sc_hd__buf_1
+Xwt start start_d vss vss vdd vdd tw_en sky130_fd_sc_hd__or2_2
 
 * SENSE ENABLE SPLIT
 * the detector branch repeats the read gate and its buffer, so the array branch is never earlier

@@ -6,7 +6,7 @@ import pathlib
 
 PERIOD = 10.0      # ns, 100 MHz
 FIRST_EDGE = 20.0  # ns, first rising clock edge; reset is released 5 ns before it
-CAL_CYCLES = 18    # edges left to calibration before the first access
+CAL_CYCLES = 22    # edges left to calibration before the first access
 EDGE = 0.1         # ns, stimulus rise and fall
 PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/replica_column.spice"]
 
