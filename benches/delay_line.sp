@@ -5,7 +5,8 @@ Vsup vdd 0 PWL(0 0 1n {vdd})
 Vgnd vss 0 0
 
 * CODE AND START
-* the code counts up every 10 ns, and start is high from 3 to 7 ns of each period
+* the code counts up every 10 ns, and start is high from 3 to 7 ns of each period;
+* measures begin at 2 ns, after the supply ramp's glitches
 Vc0 c0_src 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 Vc1 c1_src 0 PULSE(0 {vdd} 20n 100p 100p 19.9n 40n)
 Vc2 c2_src 0 PULSE(0 {vdd} 40n 100p 100p 39.9n 80n)
@@ -34,12 +35,12 @@ let delays = vector(16)
 let k = 0
 while k < 16
   let n = k + 1
-  meas tran d trig v(start) val=$&half rise=$&n targ v(sae) val=$&half rise=$&n
+  meas tran d trig v(start) val=$&half td=2n rise=$&n targ v(sae) val=$&half td=2n rise=$&n
   let delays[k] = d
   let k = k + 1
 end
-meas tran d_max trig v(start) val=$&half rise=1 targ v(sae_max) val=$&half rise=1
-meas tran d_fall trig v(start) val=$&half fall=16 targ v(sae) val=$&half fall=16
+meas tran d_max trig v(start) val=$&half td=2n rise=1 targ v(sae_max) val=$&half td=2n rise=1
+meas tran d_fall trig v(start) val=$&half td=2n fall=16 targ v(sae) val=$&half td=2n fall=16
 let steps = delays[1,15] - delays[0,14]
 let code0_ps = 1e12*delays[0]
 let code15_ps = 1e12*delays[15]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """gm/ID tables of the three cell devices at every corner of the project."""
 
+import os
 import pathlib
 import subprocess
 import sys
@@ -10,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "tsuru_buffer.limits.toml"
-KIT = pathlib.Path("/opt/pdk/sky130A/libs.tech/combined")
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 OUTPUT = ROOT / "tables" / "gmid"
 RUNS = ROOT / "build" / "gmid"
 
