@@ -1,9 +1,7 @@
-# tsuru-buffer: generated views, the typical demo and the project's tests.
-# Generated files are committed; the targets below remake them from their generators.
-
 PYTHON  ?= python3
 CONFIG  := signoff/tsuru_buffer.toml
-JOBS    ?= 4
+JOBS    ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: demo test pytest signoff tables map tops benches fsm pending clean
 
@@ -21,8 +19,8 @@ pytest:
 
 # Every row of every configuration in signoff/; the verdict is the last line
 signoff: build/fsm/cal_fsm.vvp
-	signoff validate $(CONFIG)
-	signoff run $(CONFIG) -j $(JOBS)
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:
 	cat signoff/pending

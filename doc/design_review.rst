@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of tsuru-buffer was reviewed before any circuit was drawn, by hand calculation on the
+specification, the plan and the locked limits. A second round read the revised plan for cases the
+first one missed. Every finding below showed a concrete failing case. None of them eased a limit.
+
+The table keeps each finding, the fix that went into the circuit or the logic, and the test or run
+that covers it. Where that test is not built yet, the finding is on the pending list
+(``signoff/pending``) under the key given in the last column.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A write leaves a data line at 0 V. The next read on another column of the same bit pulls the
+       high bitline down by about 440 mV through the read leg, and the sense amplifier reads the
+       wrong value.
+     - high
+     - ``dl_precharge`` restores both data lines during the precharge window.
+     - Function bench reads row 63 column 3 after writing opposite data to row 63 column 2
+       (``write_read_typical``). March C- at every corner (``march_cminus``).
+   * - 2
+     - A bare StrongARM detector resets before the calibration logic samples it, so every trial
+       sees the reset level and calibration ends at code 0 or in ``cal_fail``.
+     - high
+     - ``detector_latch``, a copy of ``dout_latch``, holds the decision and is cleared before each
+       trial. Firing at code 0 raises ``cal_fail``.
+     - Calibration bench cases "fires at code 0" and "never fires" (``calibration_bench_failures``).
+       March and split benches print trim and ``cal_fail``, and count no bits when ``cal_fail`` is
+       high or ``ready`` never rises.
+   * - 3
+     - With one trial a cycle, each trial measures the previous code and calibration settles one
+       step low.
+     - high
+     - Two cycles a trial, the code set in the first. Every ``d_cosim`` and bridge delay is set to
+       100 ps.
+     - March bench counts trials whose code moved in the half cycle before the replica wordline
+       (own row ``trial_code_stable``).
+   * - 4
+     - Calibrated cold, a resistor-biased delay line shortens when hot while the cell slows, and the
+       split falls to about 75 mV.
+     - high
+     - The delay line is a single stage starved by lvt stacks like the far cell's read stack, with
+       binary-weighted switched loads. Pulsing ``rst_n`` recalibrates and keeps the data.
+     - Crossing runs (calibrate at one end, read at the other) are not built yet
+       (``crossing_runs``).
+   * - 5
+     - Logic speeds up hot at ss while the lvt cell slows, so the needed code saturates at 15 with
+       no guard step at ss, 1.62 V, 105 C.
+     - medium
+     - The tracking delay line of finding 4. Two spare codes are required at ss, 1.62 V, 105 C and
+       at ff, 1.98 V, -40 C.
+     - Crossing runs of ``delay_line``, split and March at those two points are not built yet
+       (``crossing_runs``).
+   * - 6
+     - The replica path skipped the gated predecoder stage and its load counted the bitline only,
+       so the real load ratio was about 1.2.
+     - high
+     - ``replica_wordline`` copies the row path from the enable, predecoder stage included.
+       ``replica_column`` carries a mux leg, a data-line copy and a sense-amplifier input.
+     - ``replica_ratio`` bench prints both sensed-node capacitances and wordline arrivals (own rows
+       ``replica_load_ratio`` and ``replica_wordline_lag``). The ratio on extracted layout waits
+       for the slice (``replica_layout``).
+   * - 7
+     - Active-high predecode into NAND2 and two inverters gives an active-low wordline.
+     - high
+     - NAND2 and one inverter in ``wordline_driver`` and ``replica_wordline``.
+     - Function and March benches count accesses with other than one wordline high and idle windows
+       with any (own rows ``wordline_one_hot_typical`` and ``wordline_one_hot``).
+   * - 8
+     - Sense enable fires during writes and the sense amplifiers resolve to the write data, so dout
+       changes on a write.
+     - high
+     - Sense enable reaches the array only in read cycles, through a read gate after the split,
+       and the detector branch repeats that gate.
+     - Function bench reads A, writes other data in the next cycle and checks that dout still
+       holds A (``write_read_typical``).
+   * - 9
+     - The CPU time of the planned benches was about twice the budget.
+     - high
+     - Whole-macro top with five driven rows and the others reduced to decoder load. Access and
+       split on a far-bit top.
+     - CPU-time table in ``doc/cpu_time.rst`` from the CI run.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - A code calibrated at 105 C fires the sense amplifiers early at -40 C, because the fixed
+       logic and wire part of the path from ``wl_en`` hardly changes with temperature while the
+       starved part does. At ss, 1.62 V the split falls to about 73 mV after mismatch. Each locked
+       row calibrates at its own corner and the only planned crossing goes the safe way.
+     - high
+     - A timing wordline leaves at once and starts the delay line, while the array and replica
+       wordlines wait for a copy of the sense-enable buffers and read gate. The starved stage then
+       times the bitline alone.
+     - Crossing runs that calibrate at 105 C (1.62 V and 1.98 V) and read at -40 C, 1.62 V are
+       not built yet (``crossing_runs``).
+   * - 11
+     - An lvtpg cell needs an implant edge between pass gate and pull-down, 0.18 um from each gate.
+       A compact all-lvt cell can pass every check and still be unable to become lvtpg by implant
+       alone, which would lose most of the leakage saving.
+     - high
+     - The footprint keeps at least 0.36 um between the pass-gate and pull-down gates on the
+       shared diffusion, so all three flavours can be drawn from it.
+     - DRC and LVS of each flavour and of abutted cells of different flavours come with the
+       layout (``cell_layout``).
+   * - 12
+     - A reset in mid-write that cleared the address registers would move the open wordline to
+       row 0 while the bitlines are still driven.
+     - high
+     - The address, data and write-enable registers have no reset. An access that has started
+       finishes, and ``rst_n`` only blocks new ones until calibration is done again.
+     - A bench that pulses ``rst_n`` during a write and reads other rows, row 0 among them, is not
+       built yet (``reset_write_bench``).
+   * - 13
+     - The bitline split is signed off on the schematic. A drawn bitline heavier than estimated,
+       with a replica load that is not, lowers the load ratio and the split while the schematic
+       row still passes.
+     - high
+     - The split row must run on the extracted slice at every corner with mismatch, and the
+       replica bitline load must be drawn and extracted too.
+     - Waits for the slice layout (``slice_layout``, ``replica_layout``).
