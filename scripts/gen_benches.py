@@ -11,6 +11,9 @@ EDGE = 0.1         # ns, stimulus rise and fall
 PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/replica_column.spice"]
 
 FAR, NEAR = 255, 3                                # row 63 select 3, row 0 select 3
+ROW32 = 131                                       # row 32 select 3
+RESET_AT = 0.8                                    # ns after the edge, with the write wordline high
+RESET_WIDTH = 2.0
 MARCH_ADDRESSES = [3, 7, 131, 251, 252, 253, 254, 255]
 DRIVEN_ROWS = {"whole": (0, 1, 32, 62, 63), "far_bit": (63,)}
 
@@ -33,6 +36,11 @@ BENCHES = {
         ("W", FAR - 1, 0x5A), ("R", FAR, 0xA5),          # read after opposite data on the same bits
         ("R", NEAR, 0x5A), ("WH", FAR, 0x0F, 0x5A),        # a write leaves dout alone
         ("R", FAR, 0x0F), ("R", FAR - 1, 0x5A)]),
+    "reset": dict(top="whole", bits=range(8), ops=[
+        ("W", NEAR, 0x5A), ("W", FAR - 1, 0x3C), ("W", ROW32, 0xC3),
+        ("WX", FAR, 0xA5),                                # rst_n pulses low while this write runs
+        *[("N", 0, 0)] * CAL_CYCLES,
+        ("R", NEAR, 0x5A), ("R", FAR - 1, 0x3C), ("R", ROW32, 0xC3), ("R", FAR, 0xA5)]),
     "march": dict(top="whole", bits=range(8), ops=march_cminus(MARCH_ADDRESSES)),
     "power": dict(top="whole", bits=range(8), ops=[("W", FAR, 0x00), ("R", FAR, 0x00)] + [
         op for k in range(4) for op in (("W", FAR, 0xFF if k % 2 == 0 else 0x00), ("R", FAR, 0xFF if k % 2 == 0 else 0x00))]),
@@ -69,7 +77,7 @@ class Plan:
         for index, (kind, address, data, *_) in enumerate(self.ops):
             times.append(edge(self.first + index) - PERIOD / 2)
             write = kind.startswith("W")
-            changes["ce"].append(1)
+            changes["ce"].append(int(kind != "N"))
             changes["we"].append(int(write))
             for i in range(8):
                 changes[f"a{i}"].append(address >> i & 1)
@@ -78,6 +86,16 @@ class Plan:
         for key in changes:
             changes[key].append(0)
         return times, changes
+
+    def reset_pwl(self):
+        """Released 5 ns before the first edge, and pulsed low during each WX operation."""
+        release = FIRST_EDGE - 5
+        points = [f"0 0 {release}n 0 {release + EDGE}n {{vdd}}"]
+        for index, (kind, *_) in enumerate(self.ops):
+            if kind == "WX":
+                low = edge(self.first + index) + RESET_AT
+                points.append(f"{low:.3f}n {{vdd}} {low + EDGE:.3f}n 0 {low + RESET_WIDTH:.3f}n 0 {low + RESET_WIDTH + EDGE:.3f}n {{vdd}}")
+        return "PWL(" + " ".join(points) + ")"
 
     def checks(self):
         """(sample time, expected byte, label): dout is taken by the output flop at the next edge."""
@@ -103,7 +121,7 @@ class Plan:
                 "Vbench vdrv 0 PWL(0 0 2n {vdd})", "",
                 "* STIMULUS THROUGH KIT BUFFERS",
                 f"Vclk clk_s 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
-                f"Vrst rst_n_s 0 PWL(0 0 {FIRST_EDGE - 5}n 0 {FIRST_EDGE - 5 + EDGE}n {{vdd}})"]
+                f"Vrst rst_n_s 0 {self.reset_pwl()}"]
         for key, levels in changes.items():
             out.append(f"V{key} {key}_s 0 {pwl(levels, times)}")
         for port in ports[:20]:
@@ -118,7 +136,8 @@ class Plan:
         return "\n".join(out) + "\n"
 
     def measures(self):
-        first = edge(self.first) - 1.0
+        resume = max((index + 1 for index, op in enumerate(self.ops) if op[0] == "N"), default=0)
+        first = edge(self.first + resume) - 1.0                # after the last recalibration
         lines = [f"meas tran cal_fail_v find v(cal_fail) at={first}n",
                  f"meas tran ready_v find v(ready) at={first}n",
                  *(f"meas tran trim{i}_v find v(trim{i}) at={first}n" for i in range(4)),
@@ -152,7 +171,8 @@ def expected(plan):
     for number, (when, data, label) in enumerate(plan.checks()):
         lines.append(f"check {number} {when:.3f} {data:#04x} {label}")
     for index, (kind, address, *_) in enumerate(plan.ops):
-        lines.append(f"access {edge(plan.first + index):.3f} {address >> 2}")
+        row = -1 if kind == "N" else address >> 2          # an idle cycle, no wordline may rise
+        lines.append(f"access {edge(plan.first + index):.3f} {row}")
     return "\n".join(lines) + "\n"
 
 

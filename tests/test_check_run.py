@@ -130,3 +130,11 @@ def test_main_fails_without_run_folder(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         check_run.main(["function", str(CASE / "bench.expect")])
     assert "check_run" in str(stop.value)
+
+
+def test_idle_cycle_allows_no_wordline(run, tmp_path_factory):
+    expect = tmp_path_factory.mktemp("expect") / "idle.expect"
+    expect.write_text((CASE / "bench.expect").read_text() + "access 220.000 -1\n")
+    assert figures(run, expect=expect)["wordline_errors"] == 0
+    write_waves(run, wl0=((211.0, 213.5), (221.0, 222.0)))
+    assert figures(run, expect=expect)["wordline_errors"] == 1
