@@ -11,7 +11,7 @@ XPUR vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=0.1218 pd=
 * BITLINE
 * four array bitlines of met1 and idle lvt pass-gate drains, so that with the data-line
 * copy below the node is about three times the array's sensed node; the trip then lands well after
-* the fixed part of the sense-enable delay (one wide device, as the kit bins by total width)
+* the fixed part of the sense-enable delay (the idle drains are lumped into one wide device)
 Xbw rbl rbl_far vss bl_segment pitches=256
 XIDLE rbl_far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=107.1 l=0.15 ad=31.06 as=31.06 pd=288.1 ps=288.1
 Xpc rbl vdd pre_n vdd precharge
