@@ -1,11 +1,12 @@
-.subckt control clk ce we a0 a1 a2 a3 a4 a5 a6 a7 d0 d1 d2 d3 d4 d5 d6 d7 ready rep_go sae_raw sae_max
-+ ra2 ra3 ra4 ra5 ra6 ra7 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 start wl_en_arr rwl_en pre_n
+.subckt control clk ce we a0 a1 a2 a3 a4 a5 a6 a7 ready rep_go sae_raw sae_max
++ ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n
 + rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en vdd vss
 * CLOCK
 Xck clk vss vss vdd vdd ckb sky130_fd_sc_hd__clkbuf_8
 
 * INPUT REGISTERS
-* no reset on address, data or write enable, so a reset in mid-access never moves the word being accessed
+* no reset on address or write enable, so a reset in mid-access never moves the word being accessed;
+* the data registers sit with the write drivers and have none either
 Xra0 ckb a0 vss vss vdd vdd ra0 sky130_fd_sc_hd__dfxtp_1
 Xra1 ckb a1 vss vss vdd vdd ra1 sky130_fd_sc_hd__dfxtp_1
 Xra2 ckb a2 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_1
@@ -14,14 +15,6 @@ Xra4 ckb a4 vss vss vdd vdd ra4 sky130_fd_sc_hd__dfxtp_1
 Xra5 ckb a5 vss vss vdd vdd ra5 sky130_fd_sc_hd__dfxtp_1
 Xra6 ckb a6 vss vss vdd vdd ra6 sky130_fd_sc_hd__dfxtp_1
 Xra7 ckb a7 vss vss vdd vdd ra7 sky130_fd_sc_hd__dfxtp_1
-Xrd0 ckb d0 vss vss vdd vdd wd0 sky130_fd_sc_hd__dfxtp_1
-Xrd1 ckb d1 vss vss vdd vdd wd1 sky130_fd_sc_hd__dfxtp_1
-Xrd2 ckb d2 vss vss vdd vdd wd2 sky130_fd_sc_hd__dfxtp_1
-Xrd3 ckb d3 vss vss vdd vdd wd3 sky130_fd_sc_hd__dfxtp_1
-Xrd4 ckb d4 vss vss vdd vdd wd4 sky130_fd_sc_hd__dfxtp_1
-Xrd5 ckb d5 vss vss vdd vdd wd5 sky130_fd_sc_hd__dfxtp_1
-Xrd6 ckb d6 vss vss vdd vdd wd6 sky130_fd_sc_hd__dfxtp_1
-Xrd7 ckb d7 vss vss vdd vdd wd7 sky130_fd_sc_hd__dfxtp_1
 Xrwe ckb we vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
 Xrtr ckb rep_go vss vss vdd vdd trial sky130_fd_sc_hd__dfxtp_1
 

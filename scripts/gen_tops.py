@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Type out the simulated tops of the macro from the flavour map.
 
-whole:   every column's periphery, row 63 and column 31 complete, and the March rows 0, 1, 32
-         and 62 at select 3 of every bit; every other cell is a lumped load.
-far_bit: bit 7 alone (column 31 complete, columns 28 to 30 with row 63), row 63's decoder
-         path, the replica path and the control; the other bits are loads on shared nets.
+whole:   every column's periphery, row 63 complete, and the March rows 0, 1, 32 and 62 at
+         select 3 of every bit; every other cell is a lumped load.
+far_bit: bit 7 alone (row 63's cells in columns 28 to 31), row 63's decoder path, the replica
+         path and the control; the other bits are loads on shared nets.
 """
 
 import argparse
@@ -60,7 +60,7 @@ class Top:
         self.columns = [4 * bit + select for bit in bits for select in range(4)]
 
     def ports(self):
-        pins = ["clk", "rst_n", "ce", "we", *(f"a{i}" for i in range(8)), *(f"d{i}" for i in range(8))]
+        pins = ["clk", "rst_n", "ce", "we", *(f"a{i}" for i in range(8)), *(f"d{bit}" for bit in self.bits)]
         pins += [f"dout{bit}" for bit in self.bits]
         return pins + ["ready", "cal_fail", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
 
@@ -73,11 +73,10 @@ class Top:
         return "\n".join(out) + "\n"
 
     def logic(self):
-        data = " ".join(f"d{i}" for i in range(8))
         return [
             "* CONTROL AND CALIBRATION",
-            "Xcontrol clk ce we a0 a1 a2 a3 a4 a5 a6 a7 " + data + " ready_b rep_go_b sae_raw sae_max",
-            "+ ra2 ra3 ra4 ra5 ra6 ra7 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 start wl_en_arr rwl_en pre_n",
+            "Xcontrol clk ce we a0 a1 a2 a3 a4 a5 a6 a7 ready_b rep_go_b sae_raw sae_max",
+            "+ ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n",
             "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en vdd vss control",
             "Xfsm clk rst_n fire code0_i code1_i code2_i code3_i rep_go_i clear_i div_en_i ready_i cal_fail_i vdd vss cal_fsm_cosim",
             *(f"Xfb{i} code{i}_i vss vss vdd vdd code{i} sky130_fd_sc_hd__buf_2" for i in range(4)),
@@ -147,9 +146,10 @@ class Top:
         return out + [""]
 
     def bit_periphery(self):
-        out = ["* DATA PATH"]
+        out = ["* DATA PATH", "* data registers have no reset, as the address registers in control"]
         for bit in self.bits:
             out += [
+                f"Xrd{bit} ckb d{bit} vss vss vdd vdd wd{bit} sky130_fd_sc_hd__dfxtp_1",
                 f"Xdlw{bit} dl{bit} dl{bit}_s vss bl_segment pitches=8",
                 f"Xdlbw{bit} dlb{bit} dlb{bit}_s vss bl_segment pitches=8",
                 f"Xdp{bit} dl{bit} dlb{bit} pre_n vdd dl_precharge",
@@ -182,9 +182,9 @@ class Top:
 
 
 def tops(flavours):
-    whole_real = {(63, c) for c in range(COLUMNS)} | {(r, 31) for r in range(ROWS)}
-    whole_real |= {(r, 4 * b + 3) for r in MARCH_ROWS for b in range(BITS)}
-    far_real = {(63, c) for c in range(28, 32)} | {(r, 31) for r in range(ROWS)}
+    # cells that no bench accesses are lumped bitline and wordline loads, to keep the run time
+    whole_real = {(63, c) for c in range(COLUMNS)} | {(r, 4 * b + 3) for r in MARCH_ROWS for b in range(BITS)}
+    far_real = {(63, c) for c in range(28, 32)}
     return {
         "whole": Top("tsuru_whole", flavours, list(range(BITS)), whole_real, [*MARCH_ROWS, 63]),
         "far_bit": Top("tsuru_far_bit", flavours, [7], far_real, [63]),
