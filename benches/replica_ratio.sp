@@ -150,6 +150,8 @@ meas tran t_rwl trig v(go) val=$&half rise=1 targ v(rwl) val=$&half rise=1
 let array_cap_ff = 1e15*20e-6*t_arr/0.1
 let replica_cap_ff = 1e15*20e-6*t_rep/0.1
 let ref_cap_ff = 1e15*20e-6*t_ref/0.1
+* the replica node carries four cells, each with its own share of the load
+let replica_cap_ff = replica_cap_ff/4
 let cap_ratio = replica_cap_ff/array_cap_ff
 let wl31_arrival_ps = 1e12*t_wl31
 let rwl_arrival_ps = 1e12*t_rwl

@@ -1,4 +1,13 @@
 .subckt replica_column rwl rbl pre_n vdd vss
+* four slices in parallel, so the replica current averages four cells' mismatch while each cell
+* still sees exactly its own share of the load
+Xs0 rwl rbl pre_n vdd vss replica_slice
+Xs1 rwl rbl pre_n vdd vss replica_slice
+Xs2 rwl rbl pre_n vdd vss replica_slice
+Xs3 rwl rbl pre_n vdd vss replica_slice
+.ends
+
+.subckt replica_slice rwl rbl pre_n vdd vss
 * REPLICA CELL
 * the bitcell_lvt devices with qb tied to vdd, so q holds 0 and rbl discharges on every trial
 XPGL rbl rwl q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
