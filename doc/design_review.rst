@@ -89,8 +89,10 @@ First round
      - The CPU time of the planned benches was about twice the budget.
      - high
      - Whole-macro top with five driven rows and the others reduced to decoder load. Access and
-       split on a far-bit top.
-     - CPU-time table in ``doc/cpu_time.rst`` from the CI run.
+       split on a far-bit top. Cells that no bench accesses are lumped loads, and each bit's data
+       register sits in the top beside its write driver, so the far-bit top carries one.
+     - CPU-time table in ``doc/cpu_time.rst`` from a whole ``signoff run``. The total is still
+       over the budget (``cpu_budget``).
 
 Second round
 ------------
@@ -130,8 +132,9 @@ Second round
      - high
      - The address, data and write-enable registers have no reset. An access that has started
        finishes, and ``rst_n`` only blocks new ones until calibration is done again.
-     - A bench that pulses ``rst_n`` during a write and reads other rows, row 0 among them, is not
-       built yet (``reset_write_bench``).
+     - Reset bench: writes rows 0, 32 and 63, pulses ``rst_n`` while the write to row 63 column 3
+       runs, waits for the second calibration and reads all four words back, with no wordline
+       allowed during the idle cycles (own row ``reset_keeps_data``).
    * - 13
      - The bitline split is signed off on the schematic. A drawn bitline heavier than estimated,
        with a replica load that is not, lowers the load ratio and the split while the schematic
