@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 
 PERIOD = 10.0      # ns, 100 MHz
 FIRST_EDGE = 20.0  # ns, first rising clock edge
@@ -138,6 +139,8 @@ class Plan:
             out += [f"Xq{b} clk dout{b} 0 0 vdrv vdrv q{b} sky130_fd_sc_hd__dfxtp_1", f"Cq{b} dout{b} 0 10f"]
         measures, waves = self.measures()
         out += ["", "* ANALYSIS", f".tran {STEP} {self.end:.1f}n", *measures]
+        # A whole-top run that keeps every node grows to about 4 GB, so only what is measured is kept
+        out.append(".save " + " ".join(saved(measures + waves)))
         out += [".control", "set num_threads=1", "run", "wrdata waves.txt " + " ".join(waves), "quit", ".endc", ".end"]
         return "\n".join(out) + "\n"
 
@@ -165,6 +168,15 @@ class Plan:
         waves = ["v(xdut.start)", "v(xdut.rwl_en)", *(f"v(xdut.code{i})" for i in range(4))]
         waves += [f"v(xdut.wl{row}_d)" for row in (DRIVEN_ROWS[self.top])]
         return [".meas" + line[4:].replace("0.5*vdd", "'0.5*vdd'") for line in lines], waves
+
+
+def saved(lines):
+    """The vectors that measures and wave dumps read, each once and in order of use."""
+    found = []
+    for vector in re.findall(r"[vi]\([\w.]+\)", " ".join(lines)):
+        if vector not in found:
+            found.append(vector)
+    return found
 
 
 def expected(plan):

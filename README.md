@@ -32,11 +32,36 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 ## Results
 
-Every figure comes from ngspice on the schematic (no layout is drawn yet) with the kit's device
-models, junction areas and estimated wire loads. The figures are from the runs named in the last
-column.
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Read access, clock to dout, farthest cell | at most 6 ns | 3.43 ns | ss_cold | met |
+| Read access at typical (stretch) | at most 3 ns | 2.21 ns | tt | met |
+| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 166 mV | ss_cold | met |
+| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV | ff_hot | met |
+| Read SNM, lvtpg cell | at least 50 mV | 213 mV | ff_hot | met |
+| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met |
+| Array leakage below the all-lvt array | at least 15 % | 57.7 % | ff_hot | met |
+| Write and read back at typical | at least 32 bits | 48 of 48 | tt | met |
+| March C- over eight addresses | 320 bits | 320 of 320 | tt, ss_cold, sf_cold, fs_hot | met at four corners, ff_hot not measured |
+| Calibration cycles (stretch) | at most 48 | 17 | four corners | met |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.907 mW | tt | missed |
+| Model access error | at most 15 % | | | model not built |
+| Calibration logic bench failures | 0 | 0 | logic | met |
+| Detector thresholds checked | at least 16 | 17 | logic | met |
+| Calibration logic slack and routing | | | | flow not built |
+| Replica to array sensed-node capacitance (own) | at least 1.5 | 2.43 | ff_hot | met |
+| Replica wordline after the farthest array wordline (own) | at least 0 ps | 20.7 ps | ff_hot | met |
+| Smallest delay-line step (own) | above 0 ps | 8.0 ps | ff_hot | met |
+| Wrong wordlines, function bench (own) | 0 | 0 | tt | met |
+| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met |
 
-RESULTS_TABLE
+All figures are from one whole `signoff run` of this configuration on the schematic, with the
+kit's models, junction areas and estimated wire loads. The March run at ff_hot was ended by the
+machine's out-of-memory killer in that run (see doc/cpu_time.rst) and has no figure there. The
+calibrated code lies between 9 (ff_hot, sf_cold) and 14 (fs_hot) without mismatch, and from 7 to
+15 over the 40 mismatch samples of the split bench. One fs_hot sample first fired at code 15, which
+leaves no guard step, and raised cal_fail. The delay line needs more range at the top end, which is
+an open item (`delay_range`).
 
 The open rows, with their measured figures and reasons, are in `signoff/pending`.
 
