@@ -2,9 +2,9 @@ CPU time
 ========
 
 Every ngspice run uses one thread, so the wall time of a run is its CPU time. The figures below
-come from one whole ``signoff run signoff/tsuru_buffer.toml -j 8`` on an 8-core machine, taken from
-the times at which each run folder's deck and log were written. Eight runs shared the machine, so
-a run alone is somewhat faster.
+come from ``.ci/run`` on a clean clone, whose ``signoff run signoff/tsuru_buffer.toml -j 8`` ran on
+an 8-core machine. Each run's time is taken from the times at which its deck and its log were
+written. Eight runs shared the machine, so a run alone is somewhat faster.
 
 .. list-table::
    :header-rows: 1
@@ -17,23 +17,23 @@ a run alone is somewhat faster.
    * - march
      - whole
      - 5
-     - 230 (4 runs measured, 183)
-     - 48
+     - 231
+     - 50
    * - split
      - far-bit
      - 40
-     - 179
-     - 5.0
+     - 175
+     - 5.9
    * - access
      - far-bit
      - 5
-     - 25
-     - 5.3
+     - 30
+     - 6.6
    * - reset
      - whole
      - 1
-     - 17
-     - 17
+     - 16
+     - 16
    * - function
      - whole
      - 1
@@ -42,8 +42,8 @@ a run alone is somewhat faster.
    * - power
      - whole
      - 1
-     - 11
-     - 11
+     - 12
+     - 12
    * - fault (function with the planted fault)
      - whole
      - 1
@@ -53,22 +53,19 @@ a run alone is somewhat faster.
      - blocks
      - 10
      - 4
-     - 0.5
+     - 0.7
    * - snm, leakage
      - cells
      - 151
-     - 2
+     - 1
      - under 0.1
    * - Total
      -
      -
-     - about 490
-     - 48
+     - 492
+     - 50
 
-The March run at ff_hot was ended by the kernel's out-of-memory killer, because two more
-whole-top simulations had been started beside the eight of the run. Its time is counted as the
-mean of the other four. The whole run took 478 CPU minutes and 85 minutes of wall time.
-
+The whole run took 491 CPU minutes (user time of ``.ci/run``) and 87 minutes of wall time.
 The plan's budget is 240 CPU minutes, with no run over 30 minutes. We are about twice over it.
 
 What was trimmed
@@ -83,8 +80,9 @@ What was trimmed
 * The largest time step is 100 ps instead of 20 ps. An access run at tt gave 2.139 ns with 20 ps
   and 2.142 ns with 100 ps, at about 60 % of the CPU time. A 400 ps step moved the calibrated
   code by one step and was not used.
-* The macro-level decks save only the vectors that their measures and wave dumps read, which
-  keeps a whole-top run well under the 4 GB that it reached when every node was kept.
+* The macro-level decks save only the vectors that their measures and wave dumps read. A March
+  run that kept every node grew to 3.9 GB and was ended by the out-of-memory killer when more
+  runs shared the machine. With the saved vectors alone, a whole-top run stays at 2.0 GB.
 
 What dominates
 --------------

@@ -15,9 +15,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
           +--------+ ---------------------------------------> |  +-----------+
  addr --> | pre-   | +------------------------------------+   |  | replica   |
           | decoder| |  64 x 32 hybrid 6T array           |   |  | column    |
-          | and    | |  svt | lvtpg | lvt cells by map    |   |  | (lvt cell,|
-          | drivers| |                                    |   |  |  1.5x+    |
-          +--------+ +------------------------------------+      |  load)    |
+          | and    | |  svt | lvtpg | lvt cells by map    |   |  | (4 lvt    |
+          | drivers| |                                    |   |  |  cells,   |
+          +--------+ +------------------------------------+      |  2.9x load|
                      | precharge, dl precharge            |      +-----+-----+
                      | 4:1 mux legs, write drivers        |            | rbl
                      | 8 StrongARM sense amps, dout latch |      +-----v-----+
@@ -42,8 +42,8 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met |
 | Array leakage below the all-lvt array | at least 15 % | 57.7 % | ff_hot | met |
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met |
-| March C- over eight addresses | 320 bits | 320 of 320 | tt, ss_cold, sf_cold, fs_hot | met at four corners, ff_hot not measured |
-| Calibration cycles (stretch) | at most 48 | 17 | four corners | met |
+| March C- over eight addresses | 320 bits | 320 of 320 | every corner | met |
+| Calibration cycles (stretch) | at most 48 | 17 | every corner | met |
 | Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.907 mW | tt | missed |
 | Model access error | at most 15 % | | | model not built |
 | Calibration logic bench failures | 0 | 0 | logic | met |
@@ -55,9 +55,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Wrong wordlines, function bench (own) | 0 | 0 | tt | met |
 | Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met |
 
-All figures are from one whole `signoff run` of this configuration on the schematic, with the
-kit's models, junction areas and estimated wire loads. The March run at ff_hot was ended by the
-machine's out-of-memory killer in that run (see doc/cpu_time.rst) and has no figure there. The
+All figures are from the whole `signoff run` of `.ci/run` on a clean clone, on the schematic, with
+the kit's models, junction areas and estimated wire loads. Its verdict is SIGNOFF OPEN: every row
+that is not met stands in `signoff/pending`. The
 calibrated code lies between 9 (ff_hot, sf_cold) and 14 (fs_hot) without mismatch, and from 7 to
 15 over the 40 mismatch samples of the split bench. One fs_hot sample first fired at code 15, which
 leaves no guard step, and raised cal_fail. The delay line needs more range at the top end, which is
@@ -70,7 +70,7 @@ The open rows, with their measured figures and reasons, are in `signoff/pending`
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 100 MHz clock; an access starts on its rising edge and is self-timed from there |
-| rst_n | in | asynchronous reset, active low; starts a calibration, and never writes the array |
+| rst_n | in | asynchronous reset, active low; starts a calibration, and never writes the array (the benches hold it low over two clock edges) |
 | ce, we | in | chip enable and write enable, sampled on the rising edge |
 | a[7:0] | in | a[7:2] row, a[1:0] column select |
 | d[7:0] | in | write data |
