@@ -77,7 +77,7 @@ class Plan:
 
     def inputs(self):
         """Levels of each input, set half a cycle before the edge that samples them."""
-        changes = {"ce": [], "we": [], **{f"a{i}": [] for i in range(8)}, **{f"d{bit}": [] for bit in self.bits}}
+        changes = {"ce": [], "we": [], **{f"addr{i}": [] for i in range(8)}, **{f"din{bit}": [] for bit in self.bits}}
         times = []
         for index, (kind, address, data, *_) in enumerate(self.ops):
             times.append(edge(self.first + index) - PERIOD / 2)
@@ -85,9 +85,9 @@ class Plan:
             changes["ce"].append(int(kind != "N"))
             changes["we"].append(int(write))
             for i in range(8):
-                changes[f"a{i}"].append(address >> i & 1)
+                changes[f"addr{i}"].append(address >> i & 1)
             for bit in self.bits:
-                changes[f"d{bit}"].append(data >> bit & 1 if write else 0)
+                changes[f"din{bit}"].append(data >> bit & 1 if write else 0)
         times.append(edge(self.first + len(self.ops)) - PERIOD / 2)
         for key in changes:
             changes[key].append(0)
@@ -115,7 +115,7 @@ class Plan:
         return found
 
     def deck(self):
-        ports = ["clk", "rst_n", "ce", "we", *(f"a{i}" for i in range(8)), *(f"d{bit}" for bit in self.bits)]
+        ports = ["clk", "rst_n", "ce", "we", *(f"addr{i}" for i in range(8)), *(f"din{bit}" for bit in self.bits)]
         inputs = len(ports)
         ports += [f"dout{b}" for b in self.bits] + ["ready", "cal_fail", "trim0", "trim1", "trim2", "trim3", "vdd", "0"]
         times, changes = self.inputs()

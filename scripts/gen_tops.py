@@ -60,7 +60,7 @@ class Top:
         self.columns = [4 * bit + select for bit in bits for select in range(4)]
 
     def ports(self):
-        pins = ["clk", "rst_n", "ce", "we", *(f"a{i}" for i in range(8)), *(f"d{bit}" for bit in self.bits)]
+        pins = ["clk", "rst_n", "ce", "we", *(f"addr{i}" for i in range(8)), *(f"din{bit}" for bit in self.bits)]
         pins += [f"dout{bit}" for bit in self.bits]
         return pins + ["ready", "cal_fail", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
 
@@ -75,7 +75,7 @@ class Top:
     def logic(self):
         return [
             "* CONTROL AND CALIBRATION",
-            "Xcontrol clk ce we a0 a1 a2 a3 a4 a5 a6 a7 ready_b rep_go_b sae_raw sae_max",
+            "Xcontrol clk ce we addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 ready_b rep_go_b sae_raw sae_max",
             "+ ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n",
             "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en vdd vss control",
             "Xfsm clk rst_n fire code0_i code1_i code2_i code3_i rep_go_i clear_i div_en_i ready_i cal_fail_i vdd vss cal_fsm_cosim",
@@ -149,7 +149,7 @@ class Top:
         out = ["* DATA PATH", "* data registers have no reset, as the address registers in control"]
         for bit in self.bits:
             out += [
-                f"Xrd{bit} ckb d{bit} vss vss vdd vdd wd{bit} sky130_fd_sc_hd__dfxtp_1",
+                f"Xrd{bit} ckb din{bit} vss vss vdd vdd wd{bit} sky130_fd_sc_hd__dfxtp_1",
                 f"Xdlw{bit} dl{bit} dl{bit}_s vss bl_segment pitches=8",
                 f"Xdlbw{bit} dlb{bit} dlb{bit}_s vss bl_segment pitches=8",
                 f"Xdp{bit} dl{bit} dlb{bit} pre_n vdd dl_precharge",

@@ -72,8 +72,8 @@ The open rows, with their measured figures and reasons, are in `signoff/pending`
 | clk | in | 100 MHz clock; an access starts on its rising edge and is self-timed from there |
 | rst_n | in | asynchronous reset, active low; starts a calibration, and never writes the array (the benches hold it low over two clock edges) |
 | ce, we | in | chip enable and write enable, sampled on the rising edge |
-| a[7:0] | in | a[7:2] row, a[1:0] column select |
-| d[7:0] | in | write data |
+| addr[7:0] | in | addr[7:2] row, addr[1:0] column select |
+| din[7:0] | in | write data |
 | dout[7:0] | out | read data, held until the next read |
 | ready | out | calibration done; accesses are ignored while it is low |
 | cal_fail | out | the detector fired at code 0 or never; the code is then held at 15 |
