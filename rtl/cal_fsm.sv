@@ -13,7 +13,10 @@ module cal_fsm (
   output logic       cal_fail
 );
 
-  localparam logic [3:0] CODE_MAX = 4'd15;
+  localparam logic [3:0]        CODE_MAX   = 4'd15;
+  localparam logic signed [5:0] LOW_START  = -6'sd1;   // below code 0, never fires
+  localparam logic signed [5:0] HIGH_START = 6'sd16;   // above code 15, stands for never firing
+  localparam logic [2:0]        LAST_TRIAL = 3'd4;
 
   typedef enum logic [2:0] {
     START,
@@ -23,21 +26,24 @@ module cal_fsm (
     DONE
   } state_t;
 
-  typedef enum logic [1:0] {
-    TOP,
-    BOTTOM,
-    SEARCH
-  } phase_t;
+  state_t            state, state_next;
+  logic signed [5:0] low, low_next;      // highest code known not to fire
+  logic signed [5:0] high, high_next;    // lowest code known to fire
+  logic [2:0]        trial, trial_next;
+  logic [3:0]        code_next;
+  logic              settled, settled_next;
+  logic              clear_next, rep_go_next, div_en_next, ready_next, cal_fail_next;
+  logic [1:0]        reset_sync;
+  logic              run_n;
 
-  state_t     state, state_next;
-  phase_t     phase, phase_next;
-  logic [3:0] low, low_next;      // highest code known not to fire
-  logic [3:0] high, high_next;    // lowest code known to fire
-  logic [3:0] code_next;
-  logic       settled, settled_next;
-  logic       clear_next, rep_go_next, div_en_next, ready_next, cal_fail_next;
-  logic [1:0] reset_sync;
-  logic       run_n;
+  // The search takes five trials for its 17 outcomes, but a branch that closes after four
+  // repeats a known code in its fifth. Bounds move only while they are more than one apart,
+  // so that trial is ignored and calibration always takes the same number of cycles.
+  function automatic logic [3:0] trial_code(input logic signed [5:0] below, input logic signed [5:0] above);
+    logic signed [5:0] middle;
+    middle = (below + above) >>> 1;
+    return (middle < 0) ? 4'd0 : 4'(middle);
+  endfunction
 
   // RESET SYNCHRONIZER
   // Reset asserts at once but releases two edges later, because a release inside the
@@ -53,14 +59,13 @@ module cal_fsm (
 
   // NEXT STATE
   always_comb begin
-    logic [3:0] low_new, high_new;
-    logic [4:0] middle;
+    logic signed [5:0] low_new, high_new;
 
     state_next    = state;
-    phase_next    = phase;
     settled_next  = settled;
     low_next      = low;
     high_next     = high;
+    trial_next    = trial;
     code_next     = code;
     clear_next    = clear;
     rep_go_next   = 1'b0;
@@ -69,7 +74,6 @@ module cal_fsm (
     cal_fail_next = cal_fail;
     low_new       = low;
     high_new      = high;
-    middle        = '0;
 
     case (state)
       START: begin
@@ -82,8 +86,7 @@ module cal_fsm (
         settled_next = 1'b1;
         if (settled) begin
           state_next  = ARM;
-          phase_next  = TOP;
-          code_next   = CODE_MAX;
+          code_next   = trial_code(low, high);
           clear_next  = 1'b1;
           rep_go_next = 1'b1;
         end
@@ -96,64 +99,37 @@ module cal_fsm (
 
       // Fire is sampled here, one cycle after the launch edge
       LAUNCH: begin
-        state_next  = ARM;
-        clear_next  = 1'b1;
-        rep_go_next = 1'b1;
+        // Clear is set for the next trial and stays set after calibration to keep the detector
+        // latch still, because the delay line keeps strobing the detector on every access.
+        clear_next = 1'b1;
 
-        case (phase)
-          TOP: begin
-            if (fire) begin
-              phase_next = BOTTOM;
-              code_next  = 4'd0;
-            end else begin
-              state_next    = DONE;
-              cal_fail_next = 1'b1;
-            end
+        if (high - low > 6'sd1) begin
+          if (fire)
+            high_new = $signed({2'b00, code});
+          else
+            low_new = $signed({2'b00, code});
+        end
+        low_next  = low_new;
+        high_next = high_new;
+
+        if (trial == LAST_TRIAL) begin
+          state_next = DONE;
+
+          // Never, first at 0, or first at 15 (no guard step left) raises cal_fail and holds 15
+          if (high_new == 6'sd0 || high_new >= 6'sd15) begin
+            cal_fail_next = 1'b1;
+            code_next     = CODE_MAX;
+          end else begin
+            code_next = 4'(high_new) + 4'd1;
           end
 
-          BOTTOM: begin
-            if (fire) begin
-              state_next    = DONE;
-              cal_fail_next = 1'b1;
-            end else begin
-              phase_next = SEARCH;
-              low_next   = 4'd0;
-              high_next  = CODE_MAX;
-              code_next  = 4'd7;
-            end
-          end
-
-          default: begin
-            if (fire)
-              high_new = code;
-            else
-              low_new = code;
-            low_next  = low_new;
-            high_next = high_new;
-
-            if (high_new - low_new <= 4'd1) begin
-              state_next = DONE;
-              code_next  = high_new + 4'd1;
-
-              // A first firing code of 15 leaves no room for the guard step. With two spare
-              // codes kept at each end of the delay line this means the line is out of range.
-              if (high_new == CODE_MAX)
-                cal_fail_next = 1'b1;
-            end else begin
-              middle    = (5'(low_new) + 5'(high_new)) >> 1;
-              code_next = 4'(middle);
-            end
-          end
-        endcase
-
-        // Clear stays asserted after calibration to keep the detector latch still, because
-        // the delay line keeps strobing the detector on every access.
-        if (state_next == DONE) begin
-          rep_go_next = 1'b0;
           div_en_next = 1'b0;
           ready_next  = 1'b1;
-          if (cal_fail_next)
-            code_next = CODE_MAX;
+        end else begin
+          state_next  = ARM;
+          trial_next  = trial + 3'd1;
+          code_next   = trial_code(low_new, high_new);
+          rep_go_next = 1'b1;
         end
       end
 
@@ -165,10 +141,10 @@ module cal_fsm (
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       state    <= START;
-      phase    <= TOP;
       settled  <= 1'b0;
-      low      <= 4'd0;
-      high     <= CODE_MAX;
+      low      <= LOW_START;
+      high     <= HIGH_START;
+      trial    <= 3'd0;
       code     <= CODE_MAX;
       clear    <= 1'b0;
       rep_go   <= 1'b0;
@@ -177,10 +153,10 @@ module cal_fsm (
       cal_fail <= 1'b0;
     end else begin
       state    <= state_next;
-      phase    <= phase_next;
       settled  <= settled_next;
       low      <= low_next;
       high     <= high_next;
+      trial    <= trial_next;
       code     <= code_next;
       clear    <= clear_next;
       rep_go   <= rep_go_next;

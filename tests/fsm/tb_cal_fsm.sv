@@ -6,6 +6,7 @@ module tb_cal_fsm;
   localparam realtime PERIOD       = 10.0;
   localparam realtime STROBE_DELAY = 2.0;   // launch edge to detector strobe
   localparam int      CYCLE_LIMIT  = 48;
+  localparam int      CAL_CYCLES   = 15;    // two synchronizer edges, start, two settle, five trials
   localparam int      WATCH_CYCLES = 8;     // idle cycles checked after ready
   localparam int      NEVER_FIRES  = 16;
 
@@ -115,20 +116,20 @@ module tb_cal_fsm;
     return expected_fail(limit) ? 15 : limit + 1;
   endfunction
 
+  // Five trials from the bounds -1 and 16. A search that closes early repeats the code
+  // below its result, or code 0, and that trial moves no bound.
   task automatic expected_trials(input int limit);
     int low, high, middle;
     reference.delete();
-    reference.push_back(15);
-    if (limit > 15) return;
-    reference.push_back(0);
-    if (limit < 1) return;
-    low  = 0;
-    high = 15;
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      reference.push_back(middle);
-      if (middle >= limit) high = middle;
-      else low = middle;
+    low  = -1;
+    high = 16;
+    repeat (5) begin
+      middle = (low + high) >>> 1;
+      reference.push_back(middle < 0 ? 0 : middle);
+      if (high - low > 1) begin
+        if (middle >= limit) high = middle;
+        else low = middle;
+      end
     end
   endtask
 
@@ -184,7 +185,12 @@ module tb_cal_fsm;
     logic [3:0] final_code;
 
     threshold = limit;
-    case_name = $sformatf("threshold %0d", limit);
+    if (limit == 0)
+      case_name = "fires at code 0";
+    else if (limit == NEVER_FIRES)
+      case_name = "never fires";
+    else
+      case_name = $sformatf("threshold %0d", limit);
     if (interrupt_after > 0)
       case_name = $sformatf("%s, reset after %0d edges", case_name, interrupt_after);
     @(negedge clk);
@@ -204,6 +210,8 @@ module tb_cal_fsm;
       cycles++;
       #0.5;
       finished = (ready === 1'b1);
+      if (!finished && cal_fail !== 1'b0)
+        fail("cal_fail raised before ready");
     end
 
     if (!finished) begin
@@ -212,6 +220,8 @@ module tb_cal_fsm;
     end
     if (cycles > cal_cycles)
       cal_cycles = cycles;
+    if (cycles != CAL_CYCLES)
+      fail($sformatf("ready after %0d cycles, expected %0d", cycles, CAL_CYCLES));
 
     code_expected = expected_code(limit);
     fail_expected = expected_fail(limit);
@@ -231,7 +241,7 @@ module tb_cal_fsm;
       @(posedge clk);
       #0.5;
       if (code !== final_code || ready !== 1'b1 || cal_fail !== final_fail
-          || rep_go !== 1'b0 || div_en !== 1'b0) begin
+          || rep_go !== 1'b0 || div_en !== 1'b0 || clear !== 1'b1) begin
         fail("outputs moved after calibration");
         break;
       end
