@@ -23,7 +23,9 @@ def read_expect(path):
             continue
         try:
             if words[0] == "check":
-                checks.append((int(words[1]), float(words[2]), int(words[3], 16)))
+                if words[4] not in ("read", "hold"):
+                    raise ValueError(f"label {words[4]}")
+                checks.append((int(words[1]), float(words[2]), int(words[3], 16), words[4]))
             elif words[0] == "access":
                 accesses.append((float(words[1]), int(words[2])))
             elif words[0] in ("bits", "rows"):
@@ -85,13 +87,12 @@ def crossings(wave, threshold):
 
 
 def bits_ok(checks, values, bits, vdd):
+    """Checked bits that read back right; a sample missing from the log reads as wrong."""
     good = 0
-    for number, _, byte in checks:
+    for number, _, byte, _ in checks:
         for bit in bits:
             name = f"s{number}_{bit}"
-            if name not in values:
-                raise RunError(f"no sample {name} in the log")
-            good += (values[name] > vdd / 2) == bool(byte >> bit & 1)
+            good += name in values and (values[name] > vdd / 2) == bool(byte >> bit & 1)
     return good
 
 
@@ -120,6 +121,21 @@ def trial_code_changes(waves, period, vdd):
     return len(trials), moved
 
 
+def signed_splits(checks, values, bits):
+    """Data-line split at sense enable of each read, in volts, signed by the data expected.
+
+    A 1 is read with the true data line above the complement (inp above inn at the sense
+    amplifier), so a split of the wrong sign is negative.
+    """
+    if len(bits) != 1:
+        raise RunError(f"the split bench senses one bit, the expect file lists {bits}")
+    expected = [byte >> bits[0] & 1 for _, _, byte, kind in checks if kind == "read"]
+    names = {name for name in values if re.fullmatch(r"d[pn]\d+", name)}
+    if not expected or names != {f"d{side}{n}" for side in "pn" for n in range(len(expected))}:
+        raise RunError(f"split measures {sorted(names)} do not match {len(expected)} reads")
+    return [(values[f"dp{n}"] - values[f"dn{n}"]) * (1 if bit else -1) for n, bit in enumerate(expected)]
+
+
 def figures(expect, folder, bench, vdd):
     settings, checks, accesses = read_expect(expect)
     folder = pathlib.Path(folder)
@@ -137,9 +153,10 @@ def figures(expect, folder, bench, vdd):
     out["trim"] = sum((values[f"trim{i}_v"] > vdd / 2) << i for i in range(4))
     if "t_ready" in values:
         out["cal_cycles"] = math.floor((values["t_ready"] * 1e9 - settings["reset_edge_ns"]) / settings["period_ns"]) + 1
-    good = bits_ok(checks, values, settings["bits"], vdd)
+    good = bits_ok(checks, values, settings["bits"], vdd) if ready and not cal_fail else 0
     out["bits_checked"] = len(checks) * len(settings["bits"])
-    out["bits_ok"] = good if ready and not cal_fail else 0
+    out["bits_ok"] = good
+    out["bits_wrong"] = out["bits_checked"] - good
     out["wordline_errors"] = wordline_errors(settings, accesses, waves, vdd)
     out["trials"], out["trial_code_changes"] = trial_code_changes(waves, settings["period_ns"] * 1e-9, vdd)
     if bench == "access":
@@ -148,10 +165,7 @@ def figures(expect, folder, bench, vdd):
         if len(delays) == len(pairs) and delays:
             out["t_access_ns"] = max(delays) * 1e9
     if bench == "split":
-        reads = sorted({name[2:] for name in values if re.fullmatch(r"d[pn]\d+", name)})
-        splits = [abs(values[f"dp{n}"] - values[f"dn{n}"]) for n in reads if f"dp{n}" in values and f"dn{n}" in values]
-        if len(splits) == len(reads) and splits:
-            out["split_mv"] = min(splits) * 1e3
+        out["split_mv"] = min(signed_splits(checks, values, settings["bits"])) * 1e3
     if bench == "power":
         if "i_avg" not in values:
             raise RunError("no i_avg in the log")

@@ -23,7 +23,7 @@ def report(expect, folder, vdd=1.8):
         if kind == "W":
             lines.append(f"write {address:3d} <- {data:#04x}")
             continue
-        number, _, expected = next(reads)
+        number, _, expected, _ = next(reads)
         got = 0
         for bit in settings["bits"]:
             name = f"s{number}_{bit}"

@@ -49,7 +49,7 @@ def static_noise_margin(q_swept, qb_of_q, qb_swept, q_of_qb):
 
     The first curve is qb against a forced q, the second q against a forced qb. Both are mapped
     onto lines of slope +1 (w = (qb - q)/sqrt 2); the distance between the curves along each such
-    line is a square's diagonal. A cell with a lost lobe gives zero or less.
+    line is a square's diagonal, positive in the upper lobe (high w) and negative in the lower one.
     """
     root = math.sqrt(2.0)
 
@@ -73,7 +73,15 @@ def static_noise_margin(q_swept, qb_of_q, qb_swept, q_of_qb):
     grid = np.linspace(low, high, 4001)
     gap = np.interp(grid, w_forward, s_forward) - np.interp(grid, w_reverse, s_reverse)
 
-    return min(gap.max(), (-gap).max()) / root
+    # The larger lobe always exists, and the other one lies on the far side of its widest point.
+    # A lost lobe gives minus the largest square between its crossed curves, so the margin passes
+    # through zero as the lobe closes.
+    upper, lower = gap.max(), (-gap).max()
+    if lower >= upper:
+        upper = gap[np.argmax(-gap):].max()
+    else:
+        lower = (-gap)[:np.argmax(gap) + 1].max()
+    return min(upper, lower) / root
 
 
 def main():

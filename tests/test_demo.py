@@ -17,7 +17,7 @@ def write_log(folder, flip=None, drop=None):
     """A run log whose samples give the expected bytes, with one bit flipped or one sample left out."""
     settings, checks, _ = read_expect(EXPECT)
     lines = ["ready_v = 1.79", "cal_fail_v = 0.001", "trim0_v = 1.79", "trim1_v = 0.0", "trim2_v = 1.79", "trim3_v = 0.0"]
-    for number, _, byte in checks:
+    for number, _, byte, _ in checks:
         for bit in settings["bits"]:
             name = f"s{number}_{bit}"
             level = bool(byte >> bit & 1) != (name == flip)

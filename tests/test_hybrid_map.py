@@ -26,11 +26,18 @@ CASES_SPEC = {
         "tt": ({"svt": 300, "lvtpg": 400, "lvt": 1000}, {"svt": 1.0, "lvtpg": 2.0, "lvt": 4.0}),
         "ff_hot": ({"svt": 300, "lvtpg": 400, "lvt": 1000}, {"svt": 100.0, "lvtpg": 300.0, "lvt": 900.0}),
     },
+    # ff_hot alone would allow svt to column 11 and lvtpg to 27
+    "other_corner": {
+        "tt": ({"svt": 600, "lvtpg": 850, "lvt": 1000}, {"svt": 1.0, "lvtpg": 2.0, "lvt": 4.0}),
+        "ss_cold": ({"svt": 550, "lvtpg": 900, "lvt": 1000}, {"svt": 0.5, "lvtpg": 1.0, "lvt": 2.0}),
+        "ff_hot": ({"svt": 600, "lvtpg": 900, "lvt": 1000}, {"svt": 100.0, "lvtpg": 300.0, "lvt": 900.0}),
+    },
 }
 EXPECTED = {
     "basic": "s" * 8 + "p" * 20 + "l" * 4,       # svt to column 7 at ff_hot (11 at tt), lvtpg to 27
     "dominated": "s" * 12 + "l" * 20,
     "none": "l" * 32,
+    "other_corner": "s" * 8 + "p" * 18 + "l" * 6,   # svt held by ss_cold, lvtpg by tt
 }
 
 
@@ -65,7 +72,7 @@ def choose(folder, corners=("tt", "ff_hot")):
 
 @pytest.mark.parametrize("case", sorted(EXPECTED))
 def test_known_map(case):
-    row, _ = choose(CASES / case)
+    row, _ = choose(CASES / case, corners=tuple(CASES_SPEC[case]))
     assert row == EXPECTED[case]
 
 
@@ -89,6 +96,11 @@ def test_each_corner_binds():
     assert row.count("s") == 8
     with pytest.raises(hybrid_map.MapError, match="no leakage at ff_hot"):
         choose(CASES / "basic", corners=("tt",))
+
+
+def test_corners_other_than_ff_hot_bind():
+    assert choose(CASES / "other_corner", corners=("tt", "ss_cold", "ff_hot"))[0] == EXPECTED["other_corner"]
+    assert choose(CASES / "other_corner", corners=("ff_hot",))[0] == "s" * 12 + "p" * 16 + "l" * 4
 
 
 def test_missing_table(tmp_path):

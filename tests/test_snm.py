@@ -70,16 +70,26 @@ def test_known_margins(case):
         assert values[f"snm_{flavour}_mv"] == pytest.approx(expected, abs=8.0)
 
 
-def test_lost_lobe_is_negative():
+def margin(forward, reverse):
     sweep = np.linspace(0.0, VDD, 321)
-    forward = inverter(sweep, 0.4, 0.0)
-    reverse = inverter(sweep, 0.4, 0.0)
-    # both halves trip at 0.4 V with full swing: upper lobe 400 mV wide, lower lobe 1.22 V
-    assert snm.static_noise_margin(sweep, forward, sweep, reverse) == pytest.approx(0.4, abs=0.008)
+    return snm.static_noise_margin(sweep, inverter(sweep, *forward), sweep, inverter(sweep, *reverse))
 
-    # a half-cell whose low level sits above the other's trip point leaves one lobe empty
-    forward = inverter(sweep, 0.8, 0.95)
-    assert snm.static_noise_margin(sweep, forward, sweep, reverse) <= 0.001
+
+def test_lost_lobe_is_negative():
+    # both halves trip at 0.4 V with full swing: upper lobe 400 mV wide, lower lobe 1.22 V
+    assert margin((0.4, 0.0), (0.4, 0.0)) == pytest.approx(0.4, abs=0.008)
+
+    # a half-cell whose low level (0.95 V) sits above the other's trip point (0.4 V) loses the
+    # lobe between them, and the crossed curves leave a 550 mV square, in either half
+    assert margin((0.8, 0.95), (0.4, 0.0)) == pytest.approx(-0.55, abs=0.008)
+    assert margin((0.4, 0.0), (0.8, 0.95)) == pytest.approx(-0.55, abs=0.008)
+
+
+@pytest.mark.parametrize("low, expected", [(0.48, 0.02), (0.52, -0.02)])
+def test_margin_passes_through_zero(low, expected):
+    # the smaller lobe is q from the low level to the other half's trip point at 0.5 V
+    assert margin((0.5, 0.3), (0.6, low)) == pytest.approx(expected, abs=0.005)
+    assert margin((0.6, low), (0.5, 0.3)) == pytest.approx(expected, abs=0.005)
 
 
 def test_missing_file(tmp_path):
