@@ -1,0 +1,3 @@
+.subckt pair bl vss
+L0 bl vss 1n
+.ends pair
