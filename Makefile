@@ -3,7 +3,7 @@ CONFIG  := signoff/tsuru_buffer.toml
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff tables map tops benches fsm pending clean
+.PHONY: demo test pytest signoff gds picture tables map tops benches fsm pending clean
 
 # DEMO
 # The typical write-and-read bench on the whole macro, then what it wrote and read
@@ -14,11 +14,15 @@ demo: build/fsm/cal_fsm.vvp
 # TESTS
 test: pytest signoff
 
+# pytest and NumPy go to the user's site when missing. A Python that its distribution manages
+# refuses even a user install, so pip is asked again with --break-system-packages.
 pytest:
+	$(PYTHON) -c "import pytest, numpy, gdstk" 2>/dev/null || $(PYTHON) -m pip install --user --no-cache-dir pytest numpy gdstk \
+	    || $(PYTHON) -m pip install --user --no-cache-dir --break-system-packages pytest numpy gdstk
 	$(PYTHON) -m pytest -q tests
 
 # Every row of every configuration in signoff/; the verdict is the last line
-signoff: build/fsm/cal_fsm.vvp
+signoff: build/fsm/cal_fsm.vvp gds
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
@@ -33,6 +37,18 @@ build/fsm/cal_fsm.vvp: rtl/cal_fsm.sv
 
 fsm: build/fsm/cal_fsm.vvp
 	$(PYTHON) scripts/fsm_bench.py build/fsm/bench
+
+# LAYOUT
+# Bit cells, the mixed 2 x 2 block and the sense slice, drawn by one gdstk script
+gds:
+	$(PYTHON) layout/core.py --out build/gds
+	signoff extract -D replica_netlist= signoff/tsuru_core.toml replica_load
+	mkdir -p build/merged
+	$(PYTHON) layout/merge.py build/extracted/replica_load.spice build/merged/replica_load.spice
+
+# The picture in the documentation, from KLayout in batch mode
+picture: gds
+	klayout -b -r layout/picture.py -rd gds=build/gds/sense_slice.gds -rd png=doc/slice_layout.png
 
 # GENERATED VIEWS
 tables:
@@ -50,3 +66,11 @@ benches:
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# The shortest bench of each block once at the crossings of supply and temperature, and codes
+# carried from one end of the range to the other, outside CI. It takes hours on two cores, and
+# its figures are in build/crossings/runs/summary.md.
+.PHONY: crossings
+crossings: build/fsm/cal_fsm.vvp gds
+	$(PYTHON) scripts/crossings.py run

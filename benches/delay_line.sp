@@ -18,7 +18,8 @@ Xb2 c2_src vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
 Xb3 c3_src vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
 Xbs st_src vss vss vdd vdd start sky130_fd_sc_hd__buf_4
 
-XDL start code0 code1 code2 code3 sae sae_max vdd vss delay_line
+* write high, so the longest tap runs too
+XDL start vdd code0 code1 code2 code3 sae sae_max vdd vss delay_line
 
 * LOADS
 * the fixed buffer of the sense-enable split and the access-end multiplexer

@@ -26,8 +26,8 @@ Xmx0 bl blb dl dlb vss vss vdd vss mux_leg
 Xmx1 vdd vdd dl dlb vdd vss vdd vss mux_leg
 Xmx2 vdd vdd dl dlb vdd vss vdd vss mux_leg
 Xmx3 vdd vdd dl dlb vdd vss vdd vss mux_leg
-Xdlw dl dl_s vss bl_segment pitches=8
-Xdlbw dlb dlb_s vss bl_segment pitches=8
+Xdlw dl dl_s vss bl_segment pitches=19
+Xdlbw dlb dlb_s vss bl_segment pitches=19
 Xdp dl dlb pre_n vdd dl_precharge
 Xwd dl dlb vss vss vdd vss write_driver
 Xsa dl_s dlb_s vss outp outn vdd vss sense_amp
@@ -41,10 +41,65 @@ Xdet rbl vss vss vss fire vdd vss detector
 Cref ref vss 100f
 XPref ref pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* PARTS OF THE SENSED NODE
+* each part alone on its own node, the array's with 5 uA and the replica's with 30 uA, six times as
+* much for six copies; nodes without a precharge device of their own get a small one, six times
+* wider on the replica side
+Xaw pw_a pw_af vss bl_segment pitches=64
+XawH pw_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrw pw_r pw_rf vss replica_bitline_wire
+XrwH pw_r pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+
+XAI pi_a vss vss vss sky130_fd_pr__nfet_01v8_lvt w=26.46 l=0.15 ad=7.673 as=7.673 pd=89.46 ps=89.46
+Xai pi_a vdd vss vdd vss bitcell_lvt
+XaiH pi_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xri pi_r vss replica_idle_drains
+Xri0 vss pi_r vdd vss replica_cell
+Xri1 vss pi_r vdd vss replica_cell
+Xri2 vss pi_r vdd vss replica_cell
+Xri3 vss pi_r vdd vss replica_cell
+XriH pi_r pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+
+Xap pp_a vdd pre_n vdd precharge
+Xrp pp_r pre_n vdd replica_precharge
+
+Xam0 pm_a vdd pm_a vdd vss vss vdd vss mux_leg
+Xam1 vdd vdd pm_a vdd vdd vss vdd vss mux_leg
+Xam2 vdd vdd pm_a vdd vdd vss vdd vss mux_leg
+Xam3 vdd vdd pm_a vdd vdd vss vdd vss mux_leg
+XamH pm_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrm pm_r pm_r vdd vss replica_mux_legs
+XrmH pm_r pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+
+Xad pd_a pd_as vss bl_segment pitches=19
+Xadp pd_a vdd pre_n vdd dl_precharge
+Xadw pd_a vdd vss vss vdd vss write_driver
+Xrd pd_r pd_rs pre_n vdd vss replica_data_line
+
+Xas ps_a vdd vss pso_a psb_a vdd vss sense_amp
+XasH ps_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrs ps_r vdd vss replica_sense_input
+Xrsd vdd ps_r vss pso_r psb_r vdd vss sense_amp
+XrsH ps_r pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+
+Ipw_a pw_a vss PWL(0 0 4n 0 4.02n 5u)
+Ipw_r pw_r vss PWL(0 0 4n 0 4.02n 30u)
+Ipi_a pi_a vss PWL(0 0 4n 0 4.02n 5u)
+Ipi_r pi_r vss PWL(0 0 4n 0 4.02n 30u)
+Ipp_a pp_a vss PWL(0 0 4n 0 4.02n 5u)
+Ipp_r pp_r vss PWL(0 0 4n 0 4.02n 30u)
+Ipm_a pm_a vss PWL(0 0 4n 0 4.02n 5u)
+Ipm_r pm_r vss PWL(0 0 4n 0 4.02n 30u)
+Ipd_a pd_a vss PWL(0 0 4n 0 4.02n 5u)
+Ipd_r pd_r vss PWL(0 0 4n 0 4.02n 30u)
+Ips_a ps_a vss PWL(0 0 4n 0 4.02n 5u)
+Ips_r ps_r vss PWL(0 0 4n 0 4.02n 30u)
+
 * NODE CURRENTS
-* 20 uA drawn from each node at its cell position
+* 20 uA for each cell: one on the array node and four on the replica node, so both nodes fall at
+* about the rates of a read and the lag of loads behind the wire and the mux leg counts alike
 Iarr bl_far vss PWL(0 0 4n 0 4.02n 20u)
-Irep rbl vss PWL(0 0 4n 0 4.02n 20u)
+Irep rbl vss PWL(0 0 4n 0 4.02n 80u)
 Iref ref vss PWL(0 0 4n 0 4.02n 20u)
 
 * ARRAY ROW PATH
@@ -129,7 +184,7 @@ Xdet2 rbl2 vss vss vss fire2 vdd vss detector
 .tran 2p 10n
 .control
 set num_threads=1
-save bl_far rbl ref go wl31 rwl vdd
+save bl_far rbl ref go wl31 rwl vdd pw_a pw_r pi_a pi_r pp_a pp_r pm_a pm_r pd_a pd_r ps_a ps_r
 run
 let supply = vdd[length(vdd)-1]
 meas tran v_arr find v(bl_far) at=3.99n
@@ -148,7 +203,7 @@ let half = 0.5*supply
 meas tran t_wl31 trig v(go) val=$&half rise=1 targ v(wl31) val=$&half rise=1
 meas tran t_rwl trig v(go) val=$&half rise=1 targ v(rwl) val=$&half rise=1
 let array_cap_ff = 1e15*20e-6*t_arr/0.1
-let replica_cap_ff = 1e15*20e-6*t_rep/0.1
+let replica_cap_ff = 1e15*80e-6*t_rep/0.1
 let ref_cap_ff = 1e15*20e-6*t_ref/0.1
 * the replica node carries four cells, each with its own share of the load
 let replica_cap_ff = replica_cap_ff/4
@@ -163,5 +218,91 @@ echo "cap_ratio = $&cap_ratio"
 echo "wl31_arrival_ps = $&wl31_arrival_ps"
 echo "rwl_arrival_ps = $&rwl_arrival_ps"
 echo "rwl_lag_ps = $&rwl_lag_ps"
+
+* EACH PART
+meas tran v_pw_a find v(pw_a) at=3.99n
+let pw_a1 = v_pw_a - 0.02
+let pw_a2 = v_pw_a - 0.12
+meas tran t_pw_a trig v(pw_a) val=$&pw_a1 fall=1 targ v(pw_a) val=$&pw_a2 fall=1
+meas tran v_pw_r find v(pw_r) at=3.99n
+let pw_r1 = v_pw_r - 0.02
+let pw_r2 = v_pw_r - 0.12
+meas tran t_pw_r trig v(pw_r) val=$&pw_r1 fall=1 targ v(pw_r) val=$&pw_r2 fall=1
+let bitline_wire_array_ff = 1e15*5e-6*t_pw_a/0.1
+let bitline_wire_replica_ff = 1e15*30e-6*t_pw_r/0.1/4
+let bitline_wire_ratio = bitline_wire_replica_ff/bitline_wire_array_ff
+echo "bitline_wire_array_ff = $&bitline_wire_array_ff"
+echo "bitline_wire_replica_ff = $&bitline_wire_replica_ff"
+echo "bitline_wire_ratio = $&bitline_wire_ratio"
+meas tran v_pi_a find v(pi_a) at=3.99n
+let pi_a1 = v_pi_a - 0.02
+let pi_a2 = v_pi_a - 0.12
+meas tran t_pi_a trig v(pi_a) val=$&pi_a1 fall=1 targ v(pi_a) val=$&pi_a2 fall=1
+meas tran v_pi_r find v(pi_r) at=3.99n
+let pi_r1 = v_pi_r - 0.02
+let pi_r2 = v_pi_r - 0.12
+meas tran t_pi_r trig v(pi_r) val=$&pi_r1 fall=1 targ v(pi_r) val=$&pi_r2 fall=1
+let idle_drains_array_ff = 1e15*5e-6*t_pi_a/0.1
+let idle_drains_replica_ff = 1e15*30e-6*t_pi_r/0.1/4
+let idle_drains_ratio = idle_drains_replica_ff/idle_drains_array_ff
+echo "idle_drains_array_ff = $&idle_drains_array_ff"
+echo "idle_drains_replica_ff = $&idle_drains_replica_ff"
+echo "idle_drains_ratio = $&idle_drains_ratio"
+meas tran v_pp_a find v(pp_a) at=3.99n
+let pp_a1 = v_pp_a - 0.02
+let pp_a2 = v_pp_a - 0.12
+meas tran t_pp_a trig v(pp_a) val=$&pp_a1 fall=1 targ v(pp_a) val=$&pp_a2 fall=1
+meas tran v_pp_r find v(pp_r) at=3.99n
+let pp_r1 = v_pp_r - 0.02
+let pp_r2 = v_pp_r - 0.12
+meas tran t_pp_r trig v(pp_r) val=$&pp_r1 fall=1 targ v(pp_r) val=$&pp_r2 fall=1
+let precharge_array_ff = 1e15*5e-6*t_pp_a/0.1
+let precharge_replica_ff = 1e15*30e-6*t_pp_r/0.1/4
+let precharge_ratio = precharge_replica_ff/precharge_array_ff
+echo "precharge_array_ff = $&precharge_array_ff"
+echo "precharge_replica_ff = $&precharge_replica_ff"
+echo "precharge_ratio = $&precharge_ratio"
+meas tran v_pm_a find v(pm_a) at=3.99n
+let pm_a1 = v_pm_a - 0.02
+let pm_a2 = v_pm_a - 0.12
+meas tran t_pm_a trig v(pm_a) val=$&pm_a1 fall=1 targ v(pm_a) val=$&pm_a2 fall=1
+meas tran v_pm_r find v(pm_r) at=3.99n
+let pm_r1 = v_pm_r - 0.02
+let pm_r2 = v_pm_r - 0.12
+meas tran t_pm_r trig v(pm_r) val=$&pm_r1 fall=1 targ v(pm_r) val=$&pm_r2 fall=1
+let mux_legs_array_ff = 1e15*5e-6*t_pm_a/0.1
+let mux_legs_replica_ff = 1e15*30e-6*t_pm_r/0.1/4
+let mux_legs_ratio = mux_legs_replica_ff/mux_legs_array_ff
+echo "mux_legs_array_ff = $&mux_legs_array_ff"
+echo "mux_legs_replica_ff = $&mux_legs_replica_ff"
+echo "mux_legs_ratio = $&mux_legs_ratio"
+meas tran v_pd_a find v(pd_a) at=3.99n
+let pd_a1 = v_pd_a - 0.02
+let pd_a2 = v_pd_a - 0.12
+meas tran t_pd_a trig v(pd_a) val=$&pd_a1 fall=1 targ v(pd_a) val=$&pd_a2 fall=1
+meas tran v_pd_r find v(pd_r) at=3.99n
+let pd_r1 = v_pd_r - 0.02
+let pd_r2 = v_pd_r - 0.12
+meas tran t_pd_r trig v(pd_r) val=$&pd_r1 fall=1 targ v(pd_r) val=$&pd_r2 fall=1
+let data_line_array_ff = 1e15*5e-6*t_pd_a/0.1
+let data_line_replica_ff = 1e15*30e-6*t_pd_r/0.1/4
+let data_line_ratio = data_line_replica_ff/data_line_array_ff
+echo "data_line_array_ff = $&data_line_array_ff"
+echo "data_line_replica_ff = $&data_line_replica_ff"
+echo "data_line_ratio = $&data_line_ratio"
+meas tran v_ps_a find v(ps_a) at=3.99n
+let ps_a1 = v_ps_a - 0.02
+let ps_a2 = v_ps_a - 0.12
+meas tran t_ps_a trig v(ps_a) val=$&ps_a1 fall=1 targ v(ps_a) val=$&ps_a2 fall=1
+meas tran v_ps_r find v(ps_r) at=3.99n
+let ps_r1 = v_ps_r - 0.02
+let ps_r2 = v_ps_r - 0.12
+meas tran t_ps_r trig v(ps_r) val=$&ps_r1 fall=1 targ v(ps_r) val=$&ps_r2 fall=1
+let sense_input_array_ff = 1e15*5e-6*t_ps_a/0.1
+let sense_input_replica_ff = 1e15*30e-6*t_ps_r/0.1/4
+let sense_input_ratio = sense_input_replica_ff/sense_input_array_ff
+echo "sense_input_array_ff = $&sense_input_array_ff"
+echo "sense_input_replica_ff = $&sense_input_replica_ff"
+echo "sense_input_ratio = $&sense_input_ratio"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the macro-level testbenches and their expected reads from operation lists."""
+"""Type out the macro-level testbenches, their input vector tables and expected reads from operation lists."""
 
 import argparse
 import pathlib
@@ -10,10 +10,12 @@ FIRST_EDGE = 20.0  # ns, first rising clock edge
 RESET_EDGES = 2    # rising edges with rst_n low
 # The co-simulated logic only sees rst_n when it changes, so a reset that is low from time zero and
 # released before the first edge never reaches it. Reset is therefore held over two clock edges.
-CAL_CYCLES = 22    # edges left to calibration before the first access
+CAL_CYCLES = 17    # edges left to calibration before the first access (it takes 15)
 EDGE = 0.1         # ns, stimulus rise and fall
-STEP = "100p"      # largest time step; edges are resolved by the truncation error control
-PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/replica_column.spice"]
+VECTORS = "benches" # folder of the vector tables under $ROOT
+STEP = "200p"      # largest time step; edges are resolved by the truncation error control
+PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/timing_wordline.spice",
+           "cells/replica_column.spice"]
 
 FAR, NEAR = 255, 3                                # row 63 select 3, row 0 select 3
 ROW32 = 131                                       # row 32 select 3
@@ -59,14 +61,8 @@ def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
-def pwl(levels, times):
-    """A PWL of logic levels that change at the given times, as text scaled by {vdd}."""
-    points, state = ["0 0"], 0
-    for time, level in zip(times, levels):
-        if level != state:
-            points += [f"{time:.3f}n {'{vdd}' if state else 0}", f"{time + EDGE:.3f}n {'{vdd}' if level else 0}"]
-            state = level
-    return "PWL(" + " ".join(points) + ")"
+def level(bit):
+    return "1s" if bit else "0s"
 
 
 class Plan:
@@ -75,33 +71,40 @@ class Plan:
         self.first = CAL_CYCLES
         self.end = edge(self.first + len(ops) + 1) + 2.0
 
-    def inputs(self):
-        """Levels of each input, set half a cycle before the edge that samples them."""
-        changes = {"ce": [], "we": [], **{f"addr{i}": [] for i in range(8)}, **{f"din{bit}": [] for bit in self.bits}}
-        times = []
-        for index, (kind, address, data, *_) in enumerate(self.ops):
-            times.append(edge(self.first + index) - PERIOD / 2)
-            write = kind.startswith("W")
-            changes["ce"].append(int(kind != "N"))
-            changes["we"].append(int(write))
-            for i in range(8):
-                changes[f"addr{i}"].append(address >> i & 1)
-            for bit in self.bits:
-                changes[f"din{bit}"].append(data >> bit & 1 if write else 0)
-        times.append(edge(self.first + len(self.ops)) - PERIOD / 2)
-        for key in changes:
-            changes[key].append(0)
-        return times, changes
+    def columns(self):
+        """Inputs in the vector table's order, buses most significant bit first."""
+        return ["rst_n", "ce", "we", *(f"addr{i}" for i in reversed(range(8))), *(f"din{bit}" for bit in reversed(self.bits))]
 
-    def reset_pwl(self):
-        """Released half a cycle after the last reset edge, and pulsed low during each WX operation."""
-        release = edge(RESET_EDGES - 1) + PERIOD / 2
-        points = [f"0 0 {release}n 0 {release + EDGE}n {{vdd}}"]
-        for index, (kind, *_) in enumerate(self.ops):
+    def events(self):
+        """(time in ns, {input: level}, note) in time order, from an all-low start."""
+        found = [(0.0, {name: 0 for name in self.columns()}, "reset asserted"),
+                 (edge(RESET_EDGES - 1) + PERIOD / 2, {"rst_n": 1}, "reset released")]
+        for index, (kind, address, data, *rest) in enumerate(self.ops):
+            write = kind.startswith("W")
+            levels = {"ce": int(kind != "N"), "we": int(write)}
+            levels.update({f"addr{i}": address >> i & 1 for i in range(8)})
+            levels.update({f"din{bit}": data >> bit & 1 if write else 0 for bit in self.bits})
+            found.append((edge(self.first + index) - PERIOD / 2, levels, describe(kind, address, data, rest)))
             if kind == "WX":
                 low = edge(self.first + index) + RESET_AT
-                points.append(f"{low:.3f}n {{vdd}} {low + EDGE:.3f}n 0 {low + RESET_WIDTH:.3f}n 0 {low + RESET_WIDTH + EDGE:.3f}n {{vdd}}")
-        return "PWL(" + " ".join(points) + ")"
+                found += [(low, {"rst_n": 0}, "reset pulse"), (low + RESET_WIDTH, {"rst_n": 1}, "reset released")]
+        idle = {name: 0 for name in self.columns() if name != "rst_n"}
+        found.append((edge(self.first + len(self.ops)) - PERIOD / 2, idle, "idle"))
+        return sorted(found, key=lambda event: event[0])
+
+    def vectors(self):
+        """The d_source table: one line from each time on, with a note above it."""
+        columns = self.columns()
+        din = [name for name in columns if name.startswith("din")]
+        out = [f"* generated by scripts/gen_benches.py; {self.name} bench inputs, read by d_source",
+               "* each line holds from its time on; 1s and 0s are a strong high and low", "*",
+               "* time      rst_n ce we  " + "addr[7:0]".ljust(24) + (f"din[{din[0][3:]}:{din[-1][3:]}]" if len(din) > 1 else din[0])]
+        state = {}
+        for time, levels, note in self.events():
+            state.update(levels)
+            bits = [level(state[name]) for name in columns]
+            out += [f"* {note}", f"{time:9.3f}n  {bits[0]}    {bits[1]} {bits[2]}  " + " ".join(bits[3:11]) + "  " + " ".join(bits[11:])]
+        return "\n".join(out) + "\n"
 
     def checks(self):
         """(sample time, expected byte, label): dout is taken by the output flop at the next edge."""
@@ -118,7 +121,7 @@ class Plan:
         ports = ["clk", "rst_n", "ce", "we", *(f"addr{i}" for i in range(8)), *(f"din{bit}" for bit in self.bits)]
         inputs = len(ports)
         ports += [f"dout{b}" for b in self.bits] + ["ready", "cal_fail", "trim0", "trim1", "trim2", "trim3", "vdd", "0"]
-        times, changes = self.inputs()
+        columns = self.columns()
         out = [f"tsuru-buffer {self.name} testbench, {self.top.replace('_', '-')} top",
                "* generated by scripts/gen_benches.py", f".include $ROOT/array/tsuru_{self.top}.spice"]
         out += [f".include $ROOT/{path}" for path in PARENTS]
@@ -128,9 +131,12 @@ class Plan:
                 "Vbench vdrv 0 PWL(0 0 2n {vdd})", "",
                 "* STIMULUS THROUGH KIT BUFFERS",
                 f"Vclk clk_s 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
-                f"Vrst rst_n_s 0 {self.reset_pwl()}"]
-        for key, levels in changes.items():
-            out.append(f"V{key} {key}_s 0 {pwl(levels, times)}")
+                "Avectors [" + " ".join(f"{name}_d" for name in columns) + "] vectors",
+                f'.model vectors d_source(input_file="$ROOT/{VECTORS}/{self.name}.vec")',
+                "* the bridge's ramps are set, because its default is 1 ns",
+                "Abridge [" + " ".join(f"{name}_d" for name in columns) + "]",
+                "+ [" + " ".join(f"{name}_s" for name in columns) + "] bridge",
+                f".model bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE * 1000:g}p t_fall={EDGE * 1000:g}p)"]
         for port in ports[:inputs]:
             size = 8 if port == "clk" else 2
             out.append(f"Xb{port} {port}_s 0 0 vdrv vdrv {port} sky130_fd_sc_hd__buf_{size}")
@@ -170,6 +176,17 @@ class Plan:
         return [".meas" + line[4:].replace("0.5*vdd", "'0.5*vdd'") for line in lines], waves
 
 
+def describe(kind, address, data, rest):
+    if kind == "N":
+        return "idle"
+    if kind == "R":
+        return f"read {address}, expect {data:#04x}"
+    note = f"write {data:#04x} to {address}"
+    if kind == "WH":
+        return note + f", dout holds {rest[0]:#04x}"
+    return note + ", reset pulsed in mid-write" if kind == "WX" else note
+
+
 def saved(lines):
     """The vectors that measures and wave dumps read, each once and in order of use."""
     found = []
@@ -202,6 +219,7 @@ def main(argv=None):
         plan = Plan(name, **settings)
         folder = pathlib.Path(args.out)
         (folder / f"{name}.sp").write_text(plan.deck())
+        (folder / f"{name}.vec").write_text(plan.vectors())
         (folder / f"{name}.expect").write_text(expected(plan))
 
 

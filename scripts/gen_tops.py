@@ -3,8 +3,9 @@
 
 whole:   every column's periphery, row 63 complete, and the March rows 0, 1, 32 and 62 at
          select 3 of every bit; every other cell is a lumped load.
-far_bit: bit 7 alone (row 63's cells in columns 28 to 31), row 63's decoder path, the replica
-         path and the control; the other bits are loads on shared nets.
+far_bit: bit 7 alone (row 63's cells in columns 28 to 30, and column 31 with bit 7's periphery
+         as the drawn sense slice), row 63's decoder path, the replica path with its drawn cell
+         array and the control; the other bits are loads on shared nets.
 """
 
 import argparse
@@ -15,11 +16,12 @@ ROWS, COLUMNS, BITS = 64, 32, 8
 FLAVOURS = {"s": "svt", "p": "lvtpg", "l": "lvt"}
 PASS_GATE = {"svt": "sky130_fd_pr__nfet_01v8", "lvtpg": "sky130_fd_pr__nfet_01v8_lvt", "lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 MARCH_ROWS = (0, 1, 32, 62)
+SLICE_COLUMN, SLICE_ROWS = 31, range(48, 64)    # the drawn sense slice: its column and its driven rows
 
 # gate loads of one unsimulated instance, nfet and pfet widths in um
 ROW_NAND_INPUT = (1.0, 0.84)
-PRECHARGE_GATE = 2.5
-DL_PRECHARGE_GATE = 5.0
+PRECHARGE_GATE = 1.82
+DL_PRECHARGE_GATE = 3.5
 MUX_READ_GATE = 2.0
 MUX_WRITE_GATE = 2.0
 WRITE_DRIVER_ENABLE = 4.0
@@ -54,10 +56,22 @@ def gate_load(name, net, width_n, width_p, count):
 
 
 class Top:
-    def __init__(self, name, flavours, bits, real_cells, driven_rows):
+    def __init__(self, name, flavours, bits, real_cells, driven_rows, drawn=False):
         self.name, self.flavours, self.bits = name, flavours, bits
         self.real, self.driven = real_cells, driven_rows
         self.columns = [4 * bit + select for bit in bits for select in range(4)]
+        # a drawn top takes column 31 and its bit's periphery from the extracted slice
+        self.slice = SLICE_COLUMN if drawn else None
+        if drawn and (SLICE_COLUMN not in self.columns or not set(driven_rows) <= set(SLICE_ROWS)):
+            raise ValueError(f"{name}: the slice holds column {SLICE_COLUMN} and drives rows 48 to 63 only")
+        if drawn and any(flavours[row][SLICE_COLUMN] != "lvt" for row in range(ROWS)):
+            raise ValueError(f"{name}: the slice is drawn in lvt cells, and the map has others in column {SLICE_COLUMN}")
+
+    def data_lines(self, bit):
+        # the slice's data lines are one node each, so they take the names of the sense inputs
+        if self.slice is not None and bit == self.slice // 4:
+            return f"dl{bit}_s", f"dlb{bit}_s"
+        return f"dl{bit}", f"dlb{bit}"
 
     def ports(self):
         pins = ["clk", "rst_n", "ce", "we", *(f"addr{i}" for i in range(8)), *(f"din{bit}" for bit in self.bits)]
@@ -77,7 +91,7 @@ class Top:
             "* CONTROL AND CALIBRATION",
             "Xcontrol clk ce we addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 ready_b rep_go_b sae_raw sae_max",
             "+ ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n",
-            "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en vdd vss control",
+            "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en wmode vdd vss control",
             "Xfsm clk rst_n fire code0_i code1_i code2_i code3_i rep_go_i clear_i div_en_i ready_i cal_fail_i vdd vss cal_fsm_cosim",
             *(f"Xfb{i} code{i}_i vss vss vdd vdd code{i} sky130_fd_sc_hd__buf_2" for i in range(4)),
             *(f"Xtb{i} code{i} vss vss vdd vdd trim{i} sky130_fd_sc_hd__buf_2" for i in range(4)),
@@ -87,8 +101,8 @@ class Top:
             "Xfrd ready_i vss vss vdd vdd ready_b sky130_fd_sc_hd__buf_2",
             "Xfrp ready_b vss vss vdd vdd ready sky130_fd_sc_hd__buf_2",
             "Xfcf cal_fail_i vss vss vdd vdd cal_fail sky130_fd_sc_hd__buf_2",
-            "Xtwl tw_en twl vdd vss replica_wordline",
-            "Xdelay twl code0 code1 code2 code3 sae_raw sae_max vdd vss delay_line",
+            "Xtwl tw_en twl vdd vss timing_wordline",
+            "Xdelay twl wmode code0 code1 code2 code3 sae_raw sae_max vdd vss delay_line",
             "",
         ]
 
@@ -111,6 +125,11 @@ class Top:
         for row in self.driven:
             previous = f"wl{row}_d"
             for column in range(COLUMNS):
+                if column == self.slice:
+                    # the li1 resistance alone, because the extracted slice carries this pitch's capacitance
+                    out.append(f"Rwl{row}_{column} {previous} wl{row}_{column} sky130_fd_pr__res_generic_l1 w=0.17 l=2.75")
+                    previous = f"wl{row}_{column}"
+                    continue
                 out.append(f"Xwl{row}_{column} {previous} wl{row}_{column} vss wl_segment")
                 previous = f"wl{row}_{column}"
                 if (row, column) not in self.real:
@@ -121,6 +140,8 @@ class Top:
     def bitlines(self):
         out = ["* BITLINES AND CELLS"]
         for column in self.columns:
+            if column == self.slice:
+                continue
             rows = sorted(row for row in range(ROWS) if (row, column) in self.real)
             for side in ("bl", "blb"):
                 previous, last = f"{side}{column}_p", -1
@@ -142,16 +163,20 @@ class Top:
                 out.append(f"Xc{row}_{column} bl{column}_{row} blb{column}_{row} {wordline} vdd vss bitcell_{self.flavours[row][column]}")
             select = column % 4
             out.append(f"Xpc{column} bl{column}_p blb{column}_p pre_n vdd precharge")
-            out.append(f"Xmx{column} bl{column}_p blb{column}_p dl{column // 4} dlb{column // 4} rsel_n{select} wsel{select} vdd vss mux_leg")
+            dl, dlb = self.data_lines(column // 4)
+            out.append(f"Xmx{column} bl{column}_p blb{column}_p {dl} {dlb} rsel_n{select} wsel{select} vdd vss mux_leg")
         return out + [""]
 
     def bit_periphery(self):
         out = ["* DATA PATH", "* data registers have no reset, as the address registers in control"]
         for bit in self.bits:
+            if self.slice is not None and bit == self.slice // 4:
+                out += self.sense_slice(bit)
+                continue
             out += [
                 f"Xrd{bit} ckb din{bit} vss vss vdd vdd wd{bit} sky130_fd_sc_hd__dfxtp_1",
-                f"Xdlw{bit} dl{bit} dl{bit}_s vss bl_segment pitches=8",
-                f"Xdlbw{bit} dlb{bit} dlb{bit}_s vss bl_segment pitches=8",
+                f"Xdlw{bit} dl{bit} dl{bit}_s vss bl_segment pitches=19",
+                f"Xdlbw{bit} dlb{bit} dlb{bit}_s vss bl_segment pitches=19",
                 f"Xdp{bit} dl{bit} dlb{bit} pre_n vdd dl_precharge",
                 f"Xwd{bit} dl{bit} dlb{bit} wd{bit} wen vdd vss write_driver",
                 f"Xsa{bit} dl{bit}_s dlb{bit}_s sae outp{bit} outn{bit} vdd vss sense_amp",
@@ -159,7 +184,31 @@ class Top:
             ]
         return out + [""]
 
+    def sense_slice(self, bit):
+        # The slice brings the column's precharge, bitlines and 64 cells, one mux leg, the data-line
+        # precharge, the data lines, the write driver and the sense amplifier, so none of their wire
+        # segments is added here. Its rows 48 to 62 are idle unless driven.
+        column = self.slice
+        wordlines = [f"wl{row}_{column}" if row in self.driven else "vss" for row in SLICE_ROWS]
+        dl, dlb = self.data_lines(bit)
+        return [
+            f"Xrd{bit} ckb din{bit} vss vss vdd vdd wd{bit} sky130_fd_sc_hd__dfxtp_1",
+            f"Xslice {' '.join(wordlines)}",
+            f"+ pre_n rsel_n{column % 4} wsel{column % 4} wd{bit} wen sae outp{bit} outn{bit} bl{column} blb{column} {dl} {dlb} vdd vss sense_slice",
+            f"Xdo{bit} outp{bit} outn{bit} dout{bit} vdd vss dout_latch",
+        ]
+
     def replica(self):
+        if self.slice is not None:
+            return ["* REPLICA PATH",
+                    "* replica_column's parts, with its cells, bitline and idle cells as the drawn replica load",
+                    "Xrwl rwl_en rwl vdd vss replica_wordline",
+                    "Xrload rwl rbl vdd vss replica_load",
+                    "Xrpre rbl pre_n vdd replica_precharge",
+                    "Xrmux rbl rdl vdd vss replica_mux_legs",
+                    "Xrdl rdl rdl_s pre_n vdd vss replica_data_line",
+                    "Xrsi rdl_s vdd vss replica_sense_input",
+                    "Xdet rbl strobe clear div_en fire vdd vss detector", ""]
         return ["* REPLICA PATH",
                 "Xrwl rwl_en rwl vdd vss replica_wordline",
                 "Xrcol rwl rbl pre_n vdd vss replica_column",
@@ -187,7 +236,7 @@ def tops(flavours):
     far_real = {(63, c) for c in range(28, 32)}
     return {
         "whole": Top("tsuru_whole", flavours, list(range(BITS)), whole_real, [*MARCH_ROWS, 63]),
-        "far_bit": Top("tsuru_far_bit", flavours, [7], far_real, [63]),
+        "far_bit": Top("tsuru_far_bit", flavours, [7], far_real, [63], drawn=True),
     }
 
 

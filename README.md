@@ -71,35 +71,94 @@ The open rows, with their measured figures and reasons, are in `signoff/pending`
 |---|---|---|
 | clk | in | 100 MHz clock; an access starts on its rising edge and is self-timed from there |
 | rst_n | in | asynchronous reset, active low; starts a calibration, and never writes the array (the benches hold it low over two clock edges) |
-| ce, we | in | chip enable and write enable, sampled on the rising edge |
+| ce | in | chip enable, sampled on the rising edge |
+| we | in | write enable, sampled on the rising edge |
 | addr[7:0] | in | addr[7:2] row, addr[1:0] column select |
 | din[7:0] | in | write data |
 | dout[7:0] | out | read data, held until the next read |
 | ready | out | calibration done; accesses are ignored while it is low |
 | cal_fail | out | the detector fired at code 0 or never; the code is then held at 15 |
 | trim[3:0] | out | the calibrated sense-enable code |
-| vdd, vss | supply | 1.62 V to 1.98 V |
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | ground |
 
 ## Operation
 
 An access starts on the rising clock edge. The input registers capture the address, data and write
-enable, precharge is released, and then the wordline enable rises. A timing wordline, which copies
-the row path, starts the delay line at once, while the array and replica wordlines wait for a copy
-of the sense-enable buffers. The starved delay stage therefore times the bitline development alone.
-Sense enable fires the eight sense amplifiers in a read cycle only, through a read gate. A write
-holds its wordline to the longest tap of the delay line, so write time does not follow the code.
+enable, precharge is released, and then the wordline enable rises. A timing wordline, a scaled copy
+of the row path, starts the delay line at once, while the array and replica wordlines wait for a
+launch chain. In reads and calibration trials the delay line's output closes the array and replica
+wordlines, so bitline development runs from the far cell's wordline arriving to that kill. Sense
+enable follows the kill through three delay gates, so the far end of the wordline has fallen
+(about 60 ps earlier at tt) and the bitlines have stopped where the split is sensed. Sense enable
+fires the eight sense amplifiers in a read cycle only, through a read gate. A write closes its
+wordline at the delay line's longest tap, so write time does not follow the code, and write
+enable ends with the access, before precharge.
+
+The replica column's four lvt cells discharge a node that copies each part of the array's sensed
+node (bitline wire, idle drains, precharge, mux legs, data line and sense-amplifier input) 6.12
+times, which is 1.53 times a cell.
 
 At reset release the calibration logic enables the detector's divider and binary-searches the
-smallest code at which the replica bitline falls 5.5 % of vdd, two cycles a trial, then adds one
-guard step, raises ready and switches the divider off. The address, data and write-enable registers
-have no reset, so an access that is running when rst_n falls finishes, and the data is kept.
+smallest code at which the replica bitline falls 5.5 % of vdd in five trials of two cycles each,
+then adds one guard step, raises ready and switches the divider off, 15 cycles after the release.
+The address, data and write-enable registers have no reset, so an access that is running when
+rst_n falls finishes, and the data is kept.
 
-## Layout rules for the cell
+## Layout
 
-The cell layout is not drawn yet. The footprint must keep at least 0.36 um between the pass-gate and
-pull-down gates on the shared diffusion, so that the lvt implant edge of an lvtpg cell can lie
-between them with 0.18 um to each gate. Every flavour, and abutted pairs of different flavours, must
-pass DRC and LVS before the array is sized from that footprint.
+The core is drawn by one gdstk script, `layout/core.py` (`make gds` writes build/gds). The three
+cell flavours share one footprint of 2.75 um along the wordline by 3.235 um along the bitline,
+under logic rules, with an li1 wordline, a met1 bitline pair and the taps inside the cell. The lvt
+implant covers the lvt devices alone, and any lvt and non-lvt gates on one diffusion are 0.415 um
+apart (Magic's lvtn.3b, checked on a two-gate strip that fails at 0.410 um). Each flavour and a
+mixed 2 x 2 block pass Magic DRC, the kit's KLayout deck and netgen LVS in
+`signoff/tsuru_core.toml`.
+
+The sense slice holds column 31 with its 64 lvt cells (48 of them with the wordline tied low),
+its precharge, one mux leg, the data-line precharge, the write driver and the sense amplifier,
+whose input pair is a cross-coupled quad. The replica's cell array is drawn from the same cell
+with the idle cells strapped to the rails, and is signed off on a netlist in which the parallel
+devices are merged (`layout/merge.py`). The wire loads of the schematic tops (`bl_segment` and
+`wl_segment`) use the drawn lengths and the capacitance extracted from the cell inside a block.
+
+![sense slice](doc/slice_layout.png)
+
+## Set-up
+
+Two commands set up and check a fresh machine, from the repository's root. `make demo` takes about
+ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
+`make test` takes more than an hour on eight cores, nearly all of it in `signoff run` (the first
+circuit's whole CI run took 87 minutes of wall time, schematic).
+
+```
+make demo     # calibrate, write and read back at tt on the whole macro, then print every access
+make test     # install pytest, NumPy and gdstk where missing, run pytest, then signoff run (what CI runs)
+```
+
+`make demo` compiles the calibration logic with Icarus Verilog and runs the function bench at tt
+with `signoff sim`. signoff prints the bench's figures and the two rows it judges (bits written and
+read back, accesses with a wrong wordline). The demo then prints the calibration result (ready,
+cal_fail and the trim code) and one line an operation: each word written, and each word read back
+with the word expected and `ok` or `WRONG`.
+
+`make test` installs pytest, NumPy and gdstk into the user's site with `python3 -m pip install --user`
+when either can't be imported. This works with an empty home directory. A Python that its
+distribution manages refuses a user install, so pip is then asked again with
+`--break-system-packages`, which still writes to the user's site alone.
+
+## Tools
+
+The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with NumPy and pytest, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs ngspice,
+Icarus Verilog and make with apt where they are missing. `signoff run` judges every row of
+`signoff/tsuru_buffer.toml` and its last line is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+```
+make pytest   # the pytest tests alone, in seconds
+make benches  # regenerate the macro-level testbenches, their vector tables and expect files
+```
 
 ## Repository
 
@@ -108,22 +167,35 @@ pass DRC and LVS before the array is sized from that footprint.
 | cells | one hand-written SPICE subcircuit a block, sizes with their reasons |
 | rtl | calibration logic (cal_fsm.sv) |
 | array | flavour map and the two tops, generated by scripts/hybrid_map.py and scripts/gen_tops.py |
-| benches | ngspice testbenches; the macro-level ones and their .expect files are generated by scripts/gen_benches.py |
+| benches | ngspice testbenches; the macro-level ones, their input vector tables (.vec) and .expect files are generated by scripts/gen_benches.py |
 | tables | gm/ID tables of the three device types at the five corners, generated by scripts/gmid.py |
 | scripts | generators, the hybrid map and the measurements that the benches' post steps run |
 | signoff | configuration, the specification's locked limits and the pending list |
 | tests | pytest tests of the scripts, with cases in tests/cases and planted faults in tests/faults |
-| doc | design review table, CPU-time table and notes on design failures |
+| layout | the gdstk script of the cell, the sense slice and the replica's cell array, and the merge of parallel devices |
+| doc | design review table, CPU-time table, crossing runs and notes on design failures |
 
-## Tools
+Each macro-level bench reads its inputs (rst_n, ce, we, addr and din) from a vector table, one
+line for each time at which they change, with the operation written above it. The deck finds the
+table as `$ROOT/benches/NAME.vec`, which signoff resolves to the project's root, and feeds it
+through an XSPICE d_source and a dac_bridge with 100 ps ramps into the kit buffers that drive the
+macro. The clock is a pulse source.
 
-The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with NumPy and pytest, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every row of
-`signoff/tsuru_buffer.toml` and its last line is the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+## Simulated tops
 
-```
-make demo     # typical write and read on the whole macro, then what was written and read
-make test     # pytest, then signoff run on every configuration in signoff/ (what CI runs)
-make benches  # regenerate the macro-level testbenches
-```
+The macro-level benches run one of two tops, which scripts/gen_tops.py types out from the flavour
+map. Both hold the complete periphery of the bits they simulate, the predecoders, the replica path,
+the delay line, the control and the calibration logic (co-simulated through d_cosim).
+
+| Top | Simulated cells | Driven wordlines | Benches |
+|---|---|---|---|
+| tsuru_whole | row 63 in all 32 columns, and rows 0, 1, 32 and 62 at select 3 of every bit (columns 3, 7 and so on to 31), 64 cells | rows 0, 1, 32, 62 and 63 | function, reset, march, power |
+| tsuru_far_bit | row 63 in columns 28 to 30, and column 31 with bit 7's periphery as the extracted sense slice; the replica's cell array extracted | row 63 | access, split |
+
+Every other cell position of a schematic column is a load. The idle cells of a column are lumped
+into one off pass gate of each flavour on each bitline, and a driven wordline carries the pass-gate
+gates of the positions without a cell. Rows without a driver present only their input load to the
+predecoders. In the far-bit top column 31 is the extracted slice, so all of its 64 cells are
+simulated as drawn, while the decoder and the wordline stay schematic. signoff's tables label
+those runs schematic, because the top still holds schematic blocks. The far-bit top simulates bit 7 alone, and the other seven bits are gate loads on
+the shared nets (precharge, column selects, write enable and sense enable).

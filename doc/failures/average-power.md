@@ -1,20 +1,51 @@
 # Average power over the limit
 
-The power bench (whole top, tt, alternating write and read on row 63) gives 0.907 mW against the
-specification's 0.8 mW (signoff run, schematic). The plan expected about 0.35 mW.
+The first circuit gave 0.907 mW on the power bench (whole top, tt, alternating write and read on
+row 63) against the specification's 0.8 mW (signoff run, schematic, estimated wire loads). Closing
+the array wordline at sense enable alone gave 0.901 mW and was not kept.
 
-We split the supply current of one write and one read cycle in a separate run of the same deck
-(tt, schematic, cycles at 240 ns and 250 ns). A write draws 10.2 pJ and a read 8.0 pJ. The idle
-current with the clock running is 27 uA, so almost all of it is dynamic. Of the read's 8.0 pJ,
-4.3 pJ flows in the half nanosecond about 4 ns after the clock edge, when the access ends and
-precharge, the delay line and the sense-enable tree return to rest.
+## Where it went
 
-Attempts so far:
-1. The figure above, with the design as it stands.
-2. The array wordline closed at sense enable in reads, so that the 32 columns stop discharging
-   their bitlines once the sense amplifiers have fired. The figure moved from 0.907 mW to
-   0.901 mW (signoff sim, power, tt), so bitline discharge after sensing is not the main load, and
-   the change was not kept.
+A run of the power deck with each block on its own 0 V supply branch (the branches sum to the
+total) put a read at 8.5 pJ and a write at 9.7 pJ. Bitline precharge took 3.3 pJ a read, because
+the far end of the wordline fell 1.27 ns after sense enable and every column bottomed out. In a
+write, wen and wsel stayed on for 0.3 to 0.4 ns after precharge began and the drivers fought it
+(about 1.6 pJ). The pre_n driver took 0.78 pJ, the timing wordline 0.53 pJ, the launch chain
+0.40 pJ and the longest delay tap 0.29 pJ, in reads too.
 
-The row stays open. The next step is a run with the macro's blocks on separate supplies, which
-shows where the end-of-access charge goes.
+## Steps
+
+Every figure is from `signoff sim signoff/tsuru_buffer.toml power --corner tt` on the schematic.
+
+| Step | Change | Average power |
+|---|---|---|
+| 0 | first circuit | 0.907 mW |
+| 1 | write enable ends with the access flag before precharge, the longest tap discharges in writes only, and the delay line's output closes the array and replica wordlines in reads and trials (far end 0.42 ns after sense enable at tt) | 0.796 mW |
+| 2 | sense enable two delay gates after that kill, with the same two gates in the launch chain (far end 0.17 ns after sense enable) | 0.762 mW |
+| 3 | drawn wire loads (bitline 3.235 um and 0.73 fF a cell, wordline 2.75 um and 0.74 fF a cell) and the map run again | 1.047 mW |
+| 4 | the write wordline closed at the longest tap as well | 0.997 mW |
+| 5 | a third delay gate on both paths (far end about 60 ps after sense enable), precharge 0.7 um with a 0.42 um equaliser, data-line precharge 1.4 um with 0.7 um, and a pre_n driver three quarters of buf_16 | 0.922 mW |
+| 6 | longest tap 24 units in place of 48 to 64, so the write wordline is open about 0.55 ns at tt in place of 0.9 ns | 0.789 mW |
+
+Step 3 is not a design change. The drawn cell's bitline is twice as long as estimated and carries
+3.6 times the wire capacitance, so bitline precharge grew with it.
+
+The supply split of step 4 (same deck, each block on its own branch, 1.005 mW in that run):
+
+| Block | mW |
+|---|---|
+| bitline precharge | 0.450 |
+| control (clock, registers, pre_n, launch and sense chains) | 0.227 |
+| data-line precharge | 0.079 |
+| timing wordline | 0.068 |
+| predecoders | 0.042 |
+| delay line | 0.035 |
+| sense amplifiers | 0.035 |
+| data registers | 0.024 |
+| wordline drivers | 0.019 |
+| dout latches | 0.017 |
+| write drivers and cells | 0.009 |
+
+After step 4 a read still swung every bitline by about 0.55 V, and a write swung the 24
+half-selected columns by about 1.4 V, since their wordline stayed open for 0.9 ns. Steps 5 and 6
+went after those two.
