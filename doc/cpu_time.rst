@@ -1,10 +1,10 @@
 CPU time
 ========
 
-Every ngspice run uses one thread, so the wall time of a run is its CPU time. The figures below
-come from ``.ci/run`` on a clean clone, whose ``signoff run signoff/tsuru_buffer.toml -j 8`` ran on
-an 8-core machine. Each run's time is taken from the times at which its deck and its log were
-written. Eight runs shared the machine, so a run alone is somewhat faster.
+Every ngspice run uses one thread, so the wall time of a run is its CPU time when the machine is
+not oversubscribed. Each figure below is taken from the times at which a run's deck and its log
+were written. The runs shared an 8-core machine with other work, at a load of 9 to 16, so each
+figure is an upper bound and a run alone is faster.
 
 .. list-table::
    :header-rows: 1
@@ -14,83 +14,78 @@ written. Eight runs shared the machine, so a run alone is somewhat faster.
      - Runs
      - CPU minutes
      - Longest run (minutes)
+     - Run
    * - march
      - whole
-     - 5
-     - 231
-     - 50
+     - 2 (sf_cold, ss_cold)
+     - 91
+     - 46
+     - ``signoff sim march`` at two corners, design of step 6 in the power note
    * - split
-     - far-bit
-     - 40
-     - 175
-     - 5.9
+     - far-bit, extracted slice
+     - 35 of 40
+     - 184
+     - 9.7
+     - ``.ci/run`` on a clean clone of the design as landed, stopped at the end of the session
    * - access
-     - far-bit
+     - far-bit, extracted slice
      - 5
-     - 30
-     - 6.6
+     - 56
+     - 11.7
+     - the same ``.ci/run``
    * - reset
      - whole
      - 1
-     - 16
-     - 16
+     - 17
+     - 17
+     - ``signoff sim reset`` at tt, design of step 6
    * - function
      - whole
      - 1
-     - 12
-     - 12
+     - 14
+     - 14
+     - ``signoff sim function`` at tt, design of step 6
    * - power
      - whole
      - 1
-     - 12
-     - 12
-   * - fault (function with the planted fault)
-     - whole
-     - 1
-     - 11
-     - 11
-   * - replica_ratio, delay_line
-     - blocks
-     - 10
-     - 4
-     - 0.7
-   * - snm, leakage
-     - cells
-     - 151
-     - 1
-     - under 0.1
-   * - Total
-     -
-     -
-     - 492
-     - 50
+     - 8.7
+     - 8.7
+     - ``signoff sim power`` at tt, design as landed
 
-The whole run took 491 CPU minutes (user time of ``.ci/run``) and 87 minutes of wall time.
-The plan's budget is 240 CPU minutes, with no run over 30 minutes. We are about twice over it.
+The first circuit's whole CI took 491 CPU minutes and 87 minutes of wall time. This design has
+not been through a whole ``.ci/run`` yet. From the table, the five March runs come to about 230
+CPU minutes, the 40 split runs to about 210, and the whole run to about 560, so the whole CI
+takes about 70 to 80 minutes on 8 cores against the 45 minutes asked for, and the March run
+about 46 minutes against 30.
 
-What was trimmed
-----------------
+What was cut
+------------
 
-* Cells that no bench accesses are lumped bitline and wordline loads. The whole top keeps row 63
-  and the March rows at select 3 of every bit, and the far-bit top keeps row 63 of bit 7. This
-  took the far-bit top from about 2,160 to 1,570 MOS devices and the whole top from about 3,220
-  to 2,870, stimulus and output flip-flops included.
-* Each bit's data register sits in the top beside its write driver, so the far-bit top carries
-  one register in place of eight.
-* The largest time step is 100 ps instead of 20 ps. An access run at tt gave 2.139 ns with 20 ps
-  and 2.142 ns with 100 ps, at about 60 % of the CPU time. A 400 ps step moved the calibrated
-  code by one step and was not used.
-* The macro-level decks save only the vectors that their measures and wave dumps read. A March
-  run that kept every node grew to 3.9 GB and was ended by the out-of-memory killer when more
-  runs shared the machine. With the saved vectors alone, a whole-top run stays at 2.0 GB.
+* ``.option klu`` and a largest step of 200 ps in place of SPARSE 1.3 and 100 ps. On the access
+  bench at tt this took one run from 6 min 50 s to 2 min 27 s together with the shorter
+  calibration below, with the same code and 1 % more access time (2.206 ns against 2.228 ns).
+  That check was made at tt alone, not at ss_cold or over the split samples.
+* Calibration takes 15 cycles in place of 17 with the five-trial search, and the benches leave 17
+  cycles to it in place of 22.
+* Each wide kit buffer in the control (clkbuf_8, buf_16, buf_8, buf_4) is one sized device a
+  polarity and stage, with the kit cell's summed widths.
+* The replica's closed mux legs, data-line copy, precharge and sense inputs are single devices
+  of the summed width, and the drawn replica cell array is simulated from a netlist in which its
+  parallel devices are merged.
 
-What dominates
---------------
+What grew
+---------
 
-SKY130's device models are subcircuits with many parameters, and ngspice's subcircuit and
-parameter expansion grows faster than linearly with the number of devices. In a far-bit run of
-2,160 devices it took 90 s to 105 s before the first time step. The control block alone holds
-about 720 devices, most of them in the kit's flip-flops and wide buffers. The March bench
-simulates 1,052 ns on the whole top and is the longest run.
+* The drawn bitline carries 3.6 times the estimated wire capacitance and the drawn data line
+  about 5 times, so edges are slower and take more time points.
+* The split and access benches now simulate the extracted slice, whose 64 cells and wiring are
+  simulated as drawn, where the schematic top had one lumped device a bitline. A split run went
+  from about 4 to 5.5 minutes.
 
+What is left
+------------
+
+The March bench is the longest run. Its deck holds 27 kit flip-flops of about 24 devices each (19
+in the macro and 8 capturing dout in the bench). The next cuts are a lighter
+capture of dout in the March and power benches, and fewer macro cycles before the first access.
 The open item stands in ``signoff/pending`` as ``cpu_budget``.

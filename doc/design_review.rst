@@ -69,8 +69,8 @@ First round
      - ``replica_wordline`` copies the row path from the enable, predecoder stage included.
        ``replica_column`` carries a mux leg, a data-line copy and a sense-amplifier input.
      - ``replica_ratio`` bench prints both sensed-node capacitances and wordline arrivals (own rows
-       ``replica_load_ratio`` and ``replica_wordline_lag``). The ratio on extracted layout waits
-       for the slice (``replica_layout``).
+       ``replica_load_ratio`` and ``replica_wordline_lag``). ``drawn_ratio`` measures the ratio on
+       the extracted slice and replica cell array (see finding 15).
    * - 7
      - Active-high predecode into NAND2 and two inverters gives an active-low wordline.
      - high
@@ -124,8 +124,7 @@ Second round
      - high
      - The footprint keeps at least 0.36 um between the pass-gate and pull-down gates on the
        shared diffusion, so all three flavours can be drawn from it.
-     - DRC and LVS of each flavour and of abutted cells of different flavours come with the
-       layout (``cell_layout``).
+     - DRC and LVS of each flavour and of a mixed 2 x 2 block (see finding 14).
    * - 12
      - A reset in mid-write that cleared the address registers would move the open wordline to
        row 0 while the bitlines are still driven.
@@ -142,4 +141,63 @@ Second round
      - high
      - The split row must run on the extracted slice at every corner with mismatch, and the
        replica bitline load must be drawn and extracted too.
-     - Waits for the slice layout (``slice_layout``, ``replica_layout``).
+     - The access and split benches run the far-bit top with column 31 and bit 7's periphery as the
+       extracted slice and the replica's cell array extracted, at every corner, the split with
+       eight samples.
+
+Third round
+-----------
+
+The third round read the revised plan for the corners, the layout and the model, with the first
+circuit's measured figures, and the lvtn rule in the installed Magic technology file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Magic holds an lvt device 0.36 um from any other device (lvtn.3a) and 0.415 um from a
+       non-lvt gate edge across its source and drain (lvtn.3b). A footprint with 0.36 um between
+       pass gate and pull-down fails in every lvtpg cell and at every flavour edge.
+     - high
+     - 0.415 um between any lvt and non-lvt gate on one diffusion, inside the cell and across its
+       edges. A two-gate strip in Magic fails at 0.410 um and passes at 0.415 um. The pitch, the
+       li1 and met1 lengths and the map come from the drawn cell.
+     - Magic DRC, the kit's KLayout deck and netgen LVS of each flavour and of a mixed 2 x 2 block
+       in ``signoff/tsuru_core.toml``, with a planted fault (lvt implant over the lvtpg pull-downs)
+       that LVS catches.
+   * - 15
+     - The replica's load was mostly wire, which follows wire_c, while the array's node is mostly
+       junction. The ratio moved from 2.87 at tt to 2.43 at ff_hot.
+     - high
+     - The replica copies each part of the array's sensed node 6.12 times with the same devices at
+       the same bias, 1.53 times a cell, and its cell array is drawn from the array's cell.
+     - ``replica_ratio`` prints each part's ratio and the total at every corner (own row
+       ``replica_load_ratio``, 1.5 to 1.6). ``drawn_ratio`` measures it on the extracted slice and
+       replica cell array (row ``replica_load_ratio_drawn``, still open, see
+       ``doc/failures/replica-drawn-ratio.md``).
+   * - 16
+     - With the replica at 1.5 times, a 25 mV guard step leaves about 88 mV at 3 sigma at ss_cold.
+     - high
+     - The unit step is 1.5 times larger (14.4 to 17.4 ps at tt), and one guard step is added.
+     - Split bench at every corner with eight samples on the extracted slice (``bitline_split``),
+       with ``split_cal_fail`` so that a sample that fails calibration fails its corner.
+   * - 17
+     - A replica load drawn from the cell needs hundreds of cells, which would double the far-bit
+       top's devices.
+     - high
+     - The idle replica cells are strapped to the rails, and the extracted netlist merges their
+       parallel devices (``layout/merge.py``) into one line with ``m``.
+     - The CPU-time table of the CI run, with the extracted slice and replica in
+       (``doc/cpu_time.rst``).
+   * - 18
+     - A model that sums only the wordline, delay line, sense amplifier and latch misses half of the
+       access.
+     - high
+     - One parameter for each stage of the self-timed path, each from its own block run.
+     - The model is not built yet (``model``, ``model_access_error``).

@@ -17,7 +17,7 @@ replica column and a trimmed delay line that a small state machine calibrates at
           | decoder| |  64 x 32 hybrid 6T array           |   |  | column    |
           | and    | |  svt | lvtpg | lvt cells by map    |   |  | (4 lvt    |
           | drivers| |                                    |   |  |  cells,   |
-          +--------+ +------------------------------------+      |  2.9x load|
+          +--------+ +------------------------------------+      |  1.5x load|
                      | precharge, dl precharge            |      +-----+-----+
                      | 4:1 mux legs, write drivers        |            | rbl
                      | 8 StrongARM sense amps, dout latch |      +-----v-----+
@@ -32,38 +32,58 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 ## Results
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Read access, clock to dout, farthest cell | at most 6 ns | 3.43 ns | ss_cold | met |
-| Read access at typical (stretch) | at most 3 ns | 2.21 ns | tt | met |
-| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 166 mV | ss_cold | met |
-| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV | ff_hot | met |
-| Read SNM, lvtpg cell | at least 50 mV | 213 mV | ff_hot | met |
-| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met |
-| Array leakage below the all-lvt array | at least 15 % | 57.7 % | ff_hot | met |
-| Write and read back at typical | at least 32 bits | 48 of 48 | tt | met |
-| March C- over eight addresses | 320 bits | 320 of 320 | every corner | met |
-| Calibration cycles (stretch) | at most 48 | 17 | every corner | met |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.907 mW | tt | missed |
-| Model access error | at most 15 % | | | model not built |
-| Calibration logic bench failures | 0 | 0 | logic | met |
-| Detector thresholds checked | at least 16 | 17 | logic | met |
-| Calibration logic slack and routing | | | | flow not built |
-| Replica to array sensed-node capacitance (own) | at least 1.5 | 2.43 | ff_hot | met |
-| Replica wordline after the farthest array wordline (own) | at least 0 ps | 20.7 ps | ff_hot | met |
-| Smallest delay-line step (own) | above 0 ps | 8.0 ps | ff_hot | met |
-| Wrong wordlines, function bench (own) | 0 | 0 | tt | met |
-| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met |
+| Row | Limit | Worst figure | Where | Status | Run |
+|---|---|---|---|---|---|
+| Read access, clock to dout, farthest cell | at most 6 ns | 4.34 ns | ss_cold | met | A |
+| Read access at typical (stretch) | at most 3 ns | 2.77 ns | tt | met | A |
+| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 126 mV | ss_cold | met | A, B |
+| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 235 mV | ff_hot | met | C |
+| Read SNM, lvtpg cell | at least 50 mV | 221 mV | ff_hot | met | C |
+| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met | C |
+| Array leakage below the all-lvt array | at least 15 % | 55.0 % | ff_hot | met | D |
+| Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | E |
+| March C- over eight addresses | 320 bits | 320 of 320 | sf_cold, ss_cold | met | E |
+| Calibration cycles (stretch) | at most 48 | 15 | sf_cold, ss_cold | met | E |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.726 mW | tt | met | D |
+| Model access error | at most 15 % | | | model not built | |
+| Calibration logic bench failures | 0 | 0 | logic | met | F |
+| Detector thresholds checked | at least 16 | 17 | logic | met | F |
+| Calibration logic slack and routing | | | | flow not built | |
+| Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | D |
+| The same, slice and replica cell array extracted (own) | 1.5 to 1.6 | 1.481 to 1.601 | ff_hot, ss_cold | missed | G |
+| Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | D |
+| Smallest delay-line step (own) | at least 2 ps | 12.2 ps | ff_hot | met | D |
+| Timing wordline rise against the full row path (own) | -10 to 10 ps | -6.2 to 6.8 ps | ff_hot, sf_cold | met | H |
+| Timing wordline fall against the full row path (own) | at least -20 ps | 0.9 ps | ff_hot | met | H |
+| Timing wordline energy over the full row path's (own) | at most 0.333 | 0.304 | fs_hot | met | H |
+| Wrong wordlines, function bench (own) | 0 | 0 | tt | met | E |
+| Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | E |
+| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met | E |
+| Failed calibrations, access and split benches (own) | 0 | 0 | every corner and sample run | met | A |
+| Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | G |
 
-All figures are from the whole `signoff run` of `.ci/run` on a clean clone, on the schematic, with
-the kit's models, junction areas and estimated wire loads. Its verdict is SIGNOFF OPEN: every row
-that is not met stands in `signoff/pending`. The
-calibrated code lies between 9 (ff_hot, sf_cold) and 14 (fs_hot) without mismatch, and from 7 to
-15 over the 40 mismatch samples of the split bench. One fs_hot sample first fired at code 15, which
-leaves no guard step, and raised cal_fail. The delay line needs more range at the top end, which is
-an open item (`delay_range`).
+The runs:
 
-The open rows, with their measured figures and reasons, are in `signoff/pending`.
+- A. `.ci/run` on a clean clone of the design as landed. Its access runs and 35 of its 40 split
+  runs finished before the end of the session, and the rest of that run did not. The far-bit top
+  simulates column 31 and bit 7's periphery as the extracted slice and the replica's cell array
+  extracted, with the decoder and wordline schematic.
+- B. `signoff sim split` at fs_hot and sf_cold on the design as landed, apart from a longest tap of
+  24 units (extracted slice): fs_hot 134 mV, sf_cold 129 mV.
+- C. `signoff run signoff/tsuru_core.toml`, the extracted cells.
+- D. `signoff sim` of the bench at its row's corners on the design as landed, schematic.
+- E. `signoff sim` on an earlier state of this design (step 6 of `doc/failures/average-power.md`,
+  schematic), which differs from the landed one in its launch chain, its longest tap, its data-line
+  wire and its timing wordline. Not rerun on the landed design before the end of the session.
+- F. `signoff sim fsm`, logic simulation in Icarus.
+- G. `signoff sim signoff/tsuru_core.toml drawn_ratio` at tt, ff_hot and ss_cold on the landed
+  design, and `signoff run signoff/tsuru_core.toml` for the slice rows.
+- H. The timing wordline bench at the five corners on the landed cell, schematic.
+
+The calibrated code lies between 3 and 10 over the split samples of run A at tt, ss_cold, ff_hot
+and sf_cold, and between 8 and 14 at fs_hot in run B. Two fs_hot samples at 14 leave one spare code
+at the top, which is an open item (`delay_range`). The open rows, with their measured figures and
+reasons, are in `signoff/pending`.
 
 ## Ports
 

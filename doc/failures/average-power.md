@@ -26,6 +26,9 @@ Every figure is from `signoff sim signoff/tsuru_buffer.toml power --corner tt` o
 | 4 | the write wordline closed at the longest tap as well | 0.997 mW |
 | 5 | a third delay gate on both paths (far end about 60 ps after sense enable), precharge 0.7 um with a 0.42 um equaliser, data-line precharge 1.4 um with 0.7 um, and a pre_n driver three quarters of buf_16 | 0.922 mW |
 | 6 | longest tap 24 units in place of 48 to 64, so the write wordline is open about 0.55 ns at tt in place of 0.9 ns | 0.789 mW |
+| 7 | data lines at the drawn slice's 14 fF in place of 2.9 fF, and the third delay gate taken out of the launch chain (see the note on the launch chain) | 0.848 mW |
+| 8 | a third delay gate back in the launch chain | 0.827 mW |
+| 9 | launch chain of two delay gates and two buffers, longest tap 12 units, and the timing wordline a scaled copy (0.30 of the full copy's energy, timing_wordline bench) | 0.726 mW |
 
 Step 3 is not a design change. The drawn cell's bitline is twice as long as estimated and carries
 3.6 times the wire capacitance, so bitline precharge grew with it.
@@ -48,4 +51,9 @@ The supply split of step 4 (same deck, each block on its own branch, 1.005 mW in
 
 After step 4 a read still swung every bitline by about 0.55 V, and a write swung the 24
 half-selected columns by about 1.4 V, since their wordline stayed open for 0.9 ns. Steps 5 and 6
-went after those two.
+went after those two. A shorter launch chain lengthens the write wordline by the same time, since
+the write ends at a fixed tap of the delay line, so step 9 shortened the tap with it. The March
+bench at sf_cold, the slowest write, passed with the write wordline open 0.44 ns at step 6; step 9
+leaves it about 60 ps longer.
+
+The row is met. It is kept as a row that fails CI when missed.
