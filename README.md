@@ -36,10 +36,10 @@ replica column and a trimmed delay line that a small state machine calibrates at
 |---|---|---|---|---|---|
 | Read access, clock to dout, farthest cell | at most 6 ns | 4.34 ns | ss_cold | met | A |
 | Read access at typical (stretch) | at most 3 ns | 2.77 ns | tt | met | A |
-| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 126 mV | ss_cold | met | A, B |
-| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 235 mV | ff_hot | met | C |
-| Read SNM, lvtpg cell | at least 50 mV | 221 mV | ff_hot | met | C |
-| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met | C |
+| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 126 mV | ss_cold | met | A |
+| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 235 mV | ff_hot | met | B |
+| Read SNM, lvtpg cell | at least 50 mV | 221 mV | ff_hot | met | B |
+| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met | B |
 | Array leakage below the all-lvt array | at least 15 % | 55.0 % | ff_hot | met | D |
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | E |
 | March C- over eight addresses | 320 bits | 320 of 320 | sf_cold, ss_cold | met | E |
@@ -59,18 +59,17 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Wrong wordlines, function bench (own) | 0 | 0 | tt | met | E |
 | Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | E |
 | Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met | E |
-| Failed calibrations, access and split benches (own) | 0 | 0 | every corner and sample run | met | A |
+| Failed calibrations, access bench (own) | 0 | 0 | every corner | met | A |
+| Failed calibrations, split bench (own) | 0 | 1 | sf_cold, one of 8 samples | missed | A |
 | Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | G |
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the design as landed. Its access runs and 35 of its 40 split
-  runs finished before the end of the session, and the rest of that run did not. The far-bit top
-  simulates column 31 and bit 7's periphery as the extracted slice and the replica's cell array
-  extracted, with the decoder and wordline schematic.
-- B. `signoff sim split` at fs_hot and sf_cold on the design as landed, apart from a longest tap of
-  24 units (extracted slice): fs_hot 134 mV, sf_cold 129 mV.
-- C. `signoff run signoff/tsuru_core.toml`, the extracted cells.
+- A. `.ci/run` on a clean clone of the design as landed. Its access and split runs finished
+  before the end of the session, and the rest of that run did not. The far-bit top simulates
+  column 31 and bit 7's periphery as the extracted slice and the replica's cell array extracted,
+  with the decoder and wordline schematic.
+- B. `signoff run signoff/tsuru_core.toml`, the extracted cells.
 - D. `signoff sim` of the bench at its row's corners on the design as landed, schematic.
 - E. `signoff sim` on an earlier state of this design (step 6 of `doc/failures/average-power.md`,
   schematic), which differs from the landed one in its launch chain, its longest tap, its data-line
@@ -80,10 +79,10 @@ The runs:
   design, and `signoff run signoff/tsuru_core.toml` for the slice rows.
 - H. The timing wordline bench at the five corners on the landed cell, schematic.
 
-The calibrated code lies between 3 and 10 over the split samples of run A at tt, ss_cold, ff_hot
-and sf_cold, and between 8 and 14 at fs_hot in run B. Two fs_hot samples at 14 leave one spare code
-at the top, which is an open item (`delay_range`). The open rows, with their measured figures and
-reasons, are in `signoff/pending`.
+The calibrated code lies between 2 (sf_cold) and 13 (fs_hot) over the split samples of run A,
+and one sf_cold sample fired at code 0 and raised cal_fail. The range from sf_cold to fs_hot is
+wider than the delay line's, which is an open item (`delay_range`, `split_cal_fail`). The open
+rows, with their measured figures and reasons, are in `signoff/pending`.
 
 ## Ports
 

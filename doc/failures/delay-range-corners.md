@@ -1,20 +1,21 @@
 # Two spare codes not kept at fs_hot
 
 The delay line must leave two codes spare at each end at every corner and mismatch sample, so
-the calibrated trim must lie between 2 and 13. The split bench (eight samples a corner, decoder
-schematic, slice and replica cell array extracted) gives:
+the calibrated trim must lie between 2 and 13. The split bench of `.ci/run` on a clean clone of the
+landed design (eight samples a corner, decoder schematic, slice and replica cell array extracted)
+gives:
 
 | Corner | Trim over the samples | Split (mV) |
 |---|---|---|
-| sf_cold | 2 to 6 | 129 to 218 |
-| ss_cold | 8 to 12 | 156 to 245 |
-| ff_hot | 8 to 9 (four samples) | 216 to 285 |
-| fs_hot | 8 to 14 | 134 to 228 |
+| tt | 4 to 8 | 151 to 257 |
+| ss_cold | 4 to 10 | 126 to 238 |
+| ff_hot | 5 to 9 | 172 to 294 |
+| sf_cold | 2 to 5, and one sample that fired at code 0 (cal_fail) | 127 to 233 |
+| fs_hot | 7 to 13 | 133 to 262 |
 
-The ss_cold and ff_hot rows are from a launch chain about 0.1 ns longer than the one that sf_cold
-and fs_hot ran with, so they sit about two codes lower now. Every sample calibrates, none raises
-cal_fail and every split meets 100 mV, but two fs_hot samples land on trim 14 and the range from
-sf_cold to fs_hot needs 13 codes where 12 are allowed.
+Every other split meets 100 mV. The sf_cold sample that fired at code 0 raised cal_fail, which the
+own row split_cal_fail counts, and the range from sf_cold to fs_hot needs about 14 codes where 12
+are allowed.
 
 Attempts:
 1. The unit step raised 1.5 times, to 14.4 to 17.4 ps at tt (delay_line bench), for the guard of
