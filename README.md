@@ -41,7 +41,7 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Read SNM, lvtpg cell | at least 50 mV | 221 mV | ff_hot | met | B |
 | Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met | B |
 | Array leakage below the all-lvt array | at least 15 % | 55.0 % | ff_hot | met | D |
-| Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | E |
+| Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
 | March C- over eight addresses | 320 bits | 320 of 320 | sf_cold, ss_cold | met | E |
 | Calibration cycles (stretch) | at most 48 | 15 | sf_cold, ss_cold | met | E |
 | Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.726 mW | tt | met | D |
@@ -56,8 +56,8 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Timing wordline rise against the full row path (own) | -10 to 10 ps | -6.2 to 6.8 ps | ff_hot, sf_cold | met | H |
 | Timing wordline fall against the full row path (own) | at least -20 ps | 0.9 ps | ff_hot | met | H |
 | Timing wordline energy over the full row path's (own) | at most 0.333 | 0.304 | fs_hot | met | H |
-| Wrong wordlines, function bench (own) | 0 | 0 | tt | met | E |
-| Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | E |
+| Wrong wordlines, function bench (own) | 0 | 0 | tt | met | A |
+| Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | A |
 | Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met | E |
 | Failed calibrations, access bench (own) | 0 | 0 | every corner | met | A |
 | Failed calibrations, split bench (own) | 0 | 1 | sf_cold, one of 8 samples | missed | A |
@@ -65,8 +65,8 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the design as landed. Its access and split runs finished
-  before the end of the session, and the rest of that run did not. The far-bit top simulates
+- A. `.ci/run` on a clean clone of the design as landed. Its access, split and function runs
+  finished before the end of the session, and the rest of that run did not. The far-bit top simulates
   column 31 and bit 7's periphery as the extracted slice and the replica's cell array extracted,
   with the decoder and wordline schematic.
 - B. `signoff run signoff/tsuru_core.toml`, the extracted cells.
