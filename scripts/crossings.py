@@ -2,7 +2,6 @@
 """Each block's shortest bench at the crossings of the supply and temperature ranges, outside CI."""
 
 import argparse
-import csv
 import datetime
 import hashlib
 import json
@@ -32,8 +31,8 @@ JOBS = 2
 
 # CROSSING CORNERS
 # The ss and ff crossings keep their process's own passives (slow with high res and cap, fast with
-# low), as ss_cold and ff_hot do. The sf and fs crossings swap that pairing by the NMOS, which the
-# cells and the delay line's starving stacks are made of: slow NMOS with light wires, fast with heavy.
+# low), as ss_cold and ff_hot do. The sf and fs crossings swap that pairing by the NMOS, because the
+# cells and the delay line's starving stacks are NMOS, so slow NMOS gets light wires and fast heavy.
 HIGH = {"res": "high", "cap": "high", "wire_c": 1.19}
 LOW = {"res": "low", "cap": "low", "wire_c": 0.81}
 CROSSINGS = [
@@ -55,8 +54,8 @@ CARRIES = [
 ]
 
 # RUN ORDER
-# The carry back to its own corner comes first: it must give the calibrated split again, sample by
-# sample, before any other carried figure counts. The March runs are the longest and come last.
+# The carry back to its own corner comes first, because it must give the calibrated split again,
+# sample by sample, before any other carried figure counts. The March runs are the longest.
 STEPS = [
     ("split", "ss_cold"), ("carry", "ss_cold:ss_cold"),
     ("split", "ss_hot"), ("split", "ss_hot_high_vdd"),
@@ -314,7 +313,7 @@ def design_state():
     digest, newest = hashlib.sha1(), 0.0
     for folder in DESIGN:
         for path in sorted(pathlib.Path(folder).rglob("*")):
-            if path.is_file():
+            if path.is_file() and "__pycache__" not in path.parts:
                 digest.update(str(path).encode() + b"\0" + path.read_bytes())
                 newest = max(newest, path.stat().st_mtime)
     return digest.hexdigest()[:10], datetime.datetime.fromtimestamp(newest).strftime("%Y-%m-%d %H:%M")

@@ -44,7 +44,7 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
 | March C- over eight addresses | 320 bits | 320 of 320 | sf_cold, ss_cold | met | E |
 | Calibration cycles (stretch) | at most 48 | 15 | sf_cold, ss_cold | met | E |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.726 mW | tt | met | D |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.724 mW | tt | met | A |
 | Model access error | at most 15 % | | | model not built | |
 | Calibration logic bench failures | 0 | 0 | logic | met | F |
 | Detector thresholds checked | at least 16 | 17 | logic | met | F |
@@ -58,15 +58,15 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Timing wordline energy over the full row path's (own) | at most 0.333 | 0.304 | fs_hot | met | H |
 | Wrong wordlines, function bench (own) | 0 | 0 | tt | met | A |
 | Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | A |
-| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt | met | E |
+| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt, ss_cold | met | E (tt), D (ss_cold) |
 | Failed calibrations, access bench (own) | 0 | 0 | every corner | met | A |
 | Failed calibrations, split bench (own) | 0 | 1 | sf_cold, one of 8 samples | missed | A |
 | Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | G |
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the design as landed. Its access, split and function runs
-  finished before the end of the session, and the rest of that run did not. The far-bit top simulates
+- A. `.ci/run` on a clean clone of the design as landed. Its access, split, function and power
+  runs finished before the end of the session, and the rest of that run did not. The far-bit top simulates
   column 31 and bit 7's periphery as the extracted slice and the replica's cell array extracted,
   with the decoder and wordline schematic.
 - B. `signoff run signoff/tsuru_core.toml`, the extracted cells.
