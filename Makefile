@@ -39,12 +39,13 @@ fsm: build/fsm/cal_fsm.vvp
 	$(PYTHON) scripts/fsm_bench.py build/fsm/bench
 
 # LAYOUT
-# Bit cells, the mixed 2 x 2 block and the sense slice, drawn by one gdstk script
+# Bit cells, the mixed 2 x 2 block, the sense slice and the replica, drawn by one gdstk script
 gds:
 	$(PYTHON) layout/core.py --out build/gds
-	signoff extract -D replica_netlist= signoff/tsuru_core.toml replica_load
+	signoff extract -D replica_netlist= -D periphery_netlist= signoff/tsuru_core.toml replica_load replica_periphery
 	mkdir -p build/merged
 	$(PYTHON) layout/merge.py build/extracted/replica_load.spice build/merged/replica_load.spice
+	$(PYTHON) layout/merge.py build/extracted/replica_periphery.spice build/merged/replica_periphery.spice
 
 # The picture in the documentation, from KLayout in batch mode
 picture: gds

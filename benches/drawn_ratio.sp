@@ -19,12 +19,12 @@ Xleg29 vdd vdd dl dlb vdd vss vdd vss mux_leg
 Xleg30 vdd vdd dl dlb vdd vss vdd vss mux_leg
 
 * REPLICA SENSED NODE
-* the drawn cell array, then the schematic parts of replica_column and the detector's input
+* the drawn cell array and periphery, the schematic bitline precharge, the closed legs as the
+* array's are, and the detector's input as a drawn sense amplifier
 Xload vss rbl vdd vss replica_load
 Xpre rbl pre_n vdd replica_precharge
-Xmux rbl rdl vdd vss replica_mux_legs
-Xdl rdl rdl_s pre_n vdd vss replica_data_line
-Xsi rdl_s vdd vss replica_sense_input
+Xper rbl rdl pre_n vdd vss replica_periphery
+Xclosed rdl vdd vss replica_closed_legs
 Xdet vdd rbl vss detp detn vdd vss sense_amp
 
 * REFERENCE NODE

@@ -83,3 +83,26 @@ XSI sd dl_s st vss sky130_fd_pr__nfet_01v8 w={4*inputs} l=0.25 ad={0.58*inputs} 
 XSR sd vss vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*inputs} l=0.15 ad={0.0609*inputs} as={0.0609*inputs} pd={0.71*inputs} ps={0.71*inputs}
 XST st vss vss vss sky130_fd_pr__nfet_01v8 w={2*inputs} l=0.15 ad={0.58*inputs} as={0.58*inputs} pd={4.58*inputs} ps={4.58*inputs}
 .ends
+
+.subckt replica_closed_legs dl vdd vss
+* Three closed legs for each of the six copies in the drawn replica_periphery, bitlines at vdd as
+* the other columns of a bit hold theirs while the array idles
+X0 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X1 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X2 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X3 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X4 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X5 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X6 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X7 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X8 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X9 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X10 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X11 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X12 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X13 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X14 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X15 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X16 vdd vdd dl vdd vdd vss vdd vss mux_leg
+X17 vdd vdd dl vdd vdd vss vdd vss mux_leg
+.ends

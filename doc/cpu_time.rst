@@ -82,10 +82,49 @@ What grew
   simulated as drawn, where the schematic top had one lumped device a bitline. A split run went
   from about 4 to 5.5 minutes.
 
+Capture of dout
+---------------
+
+The macro benches sample dout itself 0.3 ns before the edge that would capture it, a kit
+register's setup time at ss, with 12 fF of register input and wire on each output. The eight kit
+flip-flops that used to capture dout in the bench (192 devices) are gone, and each run ends 1 ns
+after its last sample in place of a cycle and 2 ns later. The March run at tt
+(``signoff sim march --corner tt``, schematic, on a machine at a load of about 8) took 1624 s of
+CPU with every March row met (320 of 320 bits, code 5).
+
+Solver options tried and not kept
+---------------------------------
+
+Each option was tried on a copy of that March deck at tt, then on the access bench and the split
+bench with its eight samples at ss_cold, against the same decks without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - March CPU at tt
+     - Figures
+   * - none (the deck as committed)
+     - 1624 s
+     - code 5; access 4.363 ns and split 130.7 to 238.6 mV at ss_cold
+   * - ``set xtrtol=2``
+     - 1274 s (-22 %)
+     - code 6 at tt in place of 5; not run further
+   * - ``.option bypass=1``
+     - 1134 s (-30 %)
+     - code 5 at tt and every March bit alike, but at ss_cold the access bench calibrates at 8 in
+       place of 7 (4.388 ns), and two of the eight split samples one code lower, so the worst split
+       falls to 124.7 mV (-4.6 %)
+
+A code that moves by one step moves the split by 5 % or more, so neither option keeps every figure
+within 1 % and neither is used. Both change how closely the detector's threshold crossing is
+resolved, and the calibration sits on that crossing.
+
+The calibration is most of a far-bit run. A March deck stopped at the first access (190 ns of the
+991 ns) took 274 s of the 1624 s, so a whole-top run costs about the same CPU for each nanosecond
+simulated, idle or not, and the split bench spends 185 of its 231 ns in reset and calibration.
+
 What is left
 ------------
 
-The March bench is the longest run. Its deck holds 27 kit flip-flops of about 24 devices each (19
-in the macro and 8 capturing dout in the bench). The next cuts are a lighter
-capture of dout in the March and power benches, and fewer macro cycles before the first access.
 The open item stands in ``signoff/pending`` as ``cpu_budget``.

@@ -70,7 +70,7 @@ First round
        ``replica_column`` carries a mux leg, a data-line copy and a sense-amplifier input.
      - ``replica_ratio`` bench prints both sensed-node capacitances and wordline arrivals (own rows
        ``replica_load_ratio`` and ``replica_wordline_lag``). ``drawn_ratio`` measures the ratio on
-       the extracted slice and replica cell array (see finding 15).
+       the extracted slice and replica (see finding 15).
    * - 7
      - Active-high predecode into NAND2 and two inverters gives an active-low wordline.
      - high
@@ -179,8 +179,8 @@ circuit's measured figures, and the lvtn rule in the installed Magic technology 
        the same bias, 1.53 times a cell, and its cell array is drawn from the array's cell.
      - ``replica_ratio`` prints each part's ratio and the total at every corner (own row
        ``replica_load_ratio``, 1.5 to 1.6). ``drawn_ratio`` measures it on the extracted slice and
-       replica cell array (row ``replica_load_ratio_drawn``, still open, see
-       ``doc/failures/replica-drawn-ratio.md``).
+       the extracted replica, cell array and periphery (row ``replica_load_ratio_drawn``, 1.551 to
+       1.581 over the five corners, see ``doc/failures/replica-drawn-ratio.md``).
    * - 16
      - With the replica at 1.5 times, a 25 mV guard step leaves about 88 mV at 3 sigma at ss_cold.
      - high

@@ -590,10 +590,10 @@ def top_of(cell):
                for point in polygon.points)
 
 
-def to_trunk(cell, name, x, y):
+def to_trunk(cell, name, x, y, shift=0):
     """A block's met2 line at y, carried right from x to its trunk"""
-    box(cell, "met2", x, y - 0.16, TRUNKS[name] + 0.16, y + 0.16)
-    via(cell, TRUNKS[name], y)
+    box(cell, "met2", x, y - 0.16, shift + TRUNKS[name] + 0.16, y + 0.16)
+    via(cell, shift + TRUNKS[name], y)
 
 
 def sense_slice():
@@ -633,37 +633,53 @@ def sense_slice():
         box(top, "met1", x0 + min(outer, inner), -1.83, x0 + max(outer, inner) + 0.23, -1.6)
         box(top, "met1", x0 + inner, -2.0, x0 + inner + 0.23, -1.6)
 
-    # blocks, placed top down; the ports of each are read from its labels before they go
-    blocks = [("precharge", precharge("precharge", ("bl", "blb"), *PRECHARGE), x0, 1.9),
-              ("mux_leg", mux_leg(), x0, 0),
-              ("dl_precharge", precharge("dl_precharge", ("dl", "dlb"), *DL_PRECHARGE), x0, 1.4),
-              ("write_driver", write_driver(), 0, 0.53),
-              ("sense_amp", sense_amp(), 0, 0.57)]
-    ports, origins, children = {}, {}, [cell, tie]
+    blocks = periphery_blocks()
+    layout = periphery(top, blocks, {name: bare(block) for name, block, _, _ in blocks})
+    ports = layout["ports"]
+    for block, name in (("mux_leg", "rsel_n"), ("mux_leg", "wsel"), ("write_driver", "wen"),
+                        ("write_driver", "din"), ("sense_amp", "sae"), ("sense_amp", "outp"), ("sense_amp", "outn")):
+        label(top, "met1" if name.startswith("out") else "met2", name, *ports[block][name])
+    for name, y in layout["levels"].items():
+        label(top, "met2", name, layout["taps"][name][-1], y)
+    for name, x in TRUNKS.items():
+        label(top, "met1", name, x, layout["bottom"] + 1.0)
+    return top, [cell, tie] + list(layout["placed"].values())
+
+
+def periphery_blocks():
+    """The bit blocks under a column, top down: name, block, x and the gap above it"""
+    return [("precharge", precharge("precharge", ("bl", "blb"), *PRECHARGE), COLUMN_X, 1.9),
+            ("mux_leg", mux_leg(), COLUMN_X, 0),
+            ("dl_precharge", precharge("dl_precharge", ("dl", "dlb"), *DL_PRECHARGE), COLUMN_X, 1.4),
+            ("write_driver", write_driver(), 0, 0.53),
+            ("sense_amp", sense_amp(), 0, 0.57)]
+
+
+def periphery(top, blocks, bares, shift=0, omit=()):
+    """Places the bit blocks under the column's foot with their data lines and trunks, moved right
+    by shift. A block named in omit keeps its place and its ports, but is not drawn; the data
+    lines and the spines keep their full length all the same."""
+    ports, origins, heights, placed = {}, {}, {}, {}
     y = 0
     for name, block, x, gap in blocks:
         y -= gap + top_of(block)
+        x += shift
         origins[name] = (x, y)
+        heights[name] = top_of(block)
         ports[name] = {text.text: (x + text.origin[0], y + text.origin[1]) for text in block.labels}
-        children.append(bare(block))
-        top.add(gdstk.Reference(children[-1], (x, y)))
+        if name not in omit:
+            placed[name] = bares[name]
+            top.add(gdstk.Reference(bares[name], (x, y)))
         if name == "write_driver":
             y = min(y, origins["dl_precharge"][1])
     width = {name: block.bounding_box()[1][0] for name, block, _, _ in blocks}
 
-    def line(block, port):
-        return ports[block][port][1]
-
     # supplies and pre_n out to the trunks; the other controls stay on their own block's line
-    for block in ("precharge", "mux_leg", "dl_precharge", "write_driver", "sense_amp"):
+    for block in placed:
         right = origins[block][0] + (CELL_WIDTH if block in ("precharge", "mux_leg", "dl_precharge") else width[block])
         for name in ("pre_n", "vdd", "vss"):
             if name in ports[block]:
-                to_trunk(top, name, right, line(block, name))
-    for block, name in (("mux_leg", "rsel_n"), ("mux_leg", "wsel"), ("write_driver", "wen"),
-                        ("write_driver", "din"), ("sense_amp", "sae"), ("sense_amp", "outp"), ("sense_amp", "outn")):
-        layer = "met1" if name.startswith("out") else "met2"
-        label(top, layer, name, *ports[block][name])
+                to_trunk(top, name, right, ports[block][name][1], shift)
 
     # data lines: two met2 lines under the mux leg, which every block taps from below
     mux_bottom = origins["mux_leg"][1]
@@ -675,16 +691,16 @@ def sense_slice():
         taps[name].append(x)
         for block in ("dl_precharge", "write_driver"):
             x, _ = ports[block][name]
-            block_top = origins[block][1] + top_of([child for child in children if child.name == block][0])
-            box(top, "met1", x - 0.115, block_top - 0.1, x + 0.115, levels[name] + 0.16)
+            box(top, "met1", x - 0.115, origins[block][1] + heights[block] - 0.1, x + 0.115, levels[name] + 0.16)
             taps[name].append(x)
 
     # sense amplifier inputs: inp on dl, inn on dlb, down two spines beside the write driver
-    spine = width["sense_amp"] + 0.4
+    edge = shift + width["sense_amp"]
+    spine = edge + 0.4
     for name, port in (("dl", "inp"), ("dlb", "inn")):
         _, y = ports["sense_amp"][port]
         box(top, "met1", spine - 0.16, y - 0.16, spine + 0.16, levels[name] + 0.16)
-        box(top, "met2", width["sense_amp"], y - 0.16, spine + 0.16, y + 0.16)
+        box(top, "met2", edge, y - 0.16, spine + 0.16, y + 0.16)
         via(top, spine, y)
         taps[name].append(spine)
         spine += 0.6
@@ -700,14 +716,13 @@ def sense_slice():
             if right - left < 0.46:
                 box(top, "met1", left, y - 0.16, right, y + 0.16)
         box(top, "met2", span[0], y - 0.16, span[1], y + 0.16)
-        label(top, "met2", name, xs[-1], y)
 
     # trunks
     bottom = origins["sense_amp"][1]
-    for name, x in TRUNKS.items():
-        box(top, "met1", x - 0.16, bottom, x + 0.16, -0.29)
-        label(top, "met1", name, x, bottom + 1.0)
-    return top, children
+    for x in TRUNKS.values():
+        box(top, "met1", shift + x - 0.16, bottom, shift + x + 0.16, -0.29)
+    return {"ports": ports, "origins": origins, "levels": levels, "taps": taps, "span": span,
+            "bottom": bottom, "placed": placed}
 
 
 # REPLICA LOAD
@@ -715,7 +730,7 @@ def sense_slice():
 # end of their bitlines, as row 63 does. Every other cell is idle with its wordline on vss, q on vss
 # and qb on vdd, so its devices are all in parallel with their twins, and blb is tied to vdd at the
 # foot. The columns hold 392 cells, 6.125 array columns of bitline against the schematic's 6.12.
-# The replica's precharge, mux legs, data line and sense inputs stay schematic.
+# The replica's bitline precharge stays schematic; its mux legs and data lines are drawn below.
 REPLICA_HEIGHTS = (64, 64, 64, 64, 63, 63, 10)    # cells in each column, left to right
 
 
@@ -756,6 +771,69 @@ def replica_load():
     return top, [cell, idle, replica]
 
 
+# REPLICA PERIPHERY
+# Six copies of the slice's periphery below its precharge, drawn by the same code as the slice, so
+# each data line carries the slice's wiring: the open mux leg, the data-line precharge, the write
+# driver, the sense amplifier and the data lines with their spines. The sixth copy has no sense
+# amplifier, because the detector on the replica bitline is the sixth sense input. The closed legs
+# are not drawn here, as they are not in the slice (replica_closed_legs).
+# The copies' bl and dl are not strapped. They are labelled rbl and rdl in every copy and joined
+# in the netlist, as the replica load's rbl is, so no wire is added that the array node lacks.
+REPLICA_PERIPHERY_COPIES = 6
+PERIPHERY_PITCH = 13.5
+
+
+def replica_periphery():
+    top = gdstk.Cell("replica_periphery")
+    blocks = periphery_blocks()
+    bares = {name: bare(block) for name, block, _, _ in blocks}
+    last = REPLICA_PERIPHERY_COPIES - 1
+    for copy in range(REPLICA_PERIPHERY_COPIES):
+        shift = copy * PERIPHERY_PITCH
+        omit = ("precharge", "sense_amp") if copy == last else ("precharge",)
+        layout = periphery(top, blocks, bares, shift, omit)
+        ports = layout["ports"]
+        mux = ports["mux_leg"]
+        mux_top = layout["origins"]["mux_leg"][1] + top_of(bares["mux_leg"])
+
+        # leg open for reading: rsel_n and wsel onto vss at its right edge
+        edge = layout["origins"]["mux_leg"][0] + CELL_WIDTH
+        box(top, "met2", edge - 0.32, mux["vss"][1] - 0.16, edge, mux["rsel_n"][1] + 0.16)
+
+        # blb onto the leg's vdd line
+        x = mux["blb"][0]
+        box(top, "met1", x - 0.115, mux_top - 0.1, x + 0.115, mux_top + 0.51)
+        via(top, x, mux_top + 0.35)
+        box(top, "met2", x - 0.16, mux["vdd"][1], x + 0.16, mux_top + 0.35)
+
+        # dlb held at vdd
+        to_trunk(top, "vdd", layout["span"][1], layout["levels"]["dlb"], shift)
+        label(top, "met1", "rbl", *mux["bl"])
+        label(top, "met2", "rdl", layout["taps"]["dl"][0], layout["levels"]["dl"])
+
+        # din and wen on vss, which leaves the data pull-down on as in a read
+        driver = ports["write_driver"]
+        box(top, "met2", shift, driver["wen"][1] - 0.16, shift + 0.32, driver["vss"][1] + 0.16)
+
+        # sense amplifier held in reset
+        if copy < last:
+            amplifier = ports["sense_amp"]
+            box(top, "met2", shift + 0.09, amplifier["vss"][1] - 0.16, shift + 0.41, amplifier["sae"][1] + 0.16)
+
+        # trunks down to the lines that join the copies
+        for index, x in enumerate(TRUNKS.values()):
+            y = layout["bottom"] - 0.5 * (index + 1)
+            box(top, "met1", shift + x - 0.16, y - 0.16, shift + x + 0.16, layout["bottom"])
+            via(top, shift + x, y)
+
+    # supplies joined below the copies
+    for index, (name, x) in enumerate(TRUNKS.items()):
+        y = layout["bottom"] - 0.5 * (index + 1)
+        box(top, "met2", x - 0.16, y - 0.16, last * PERIPHERY_PITCH + x + 0.16, y + 0.16)
+        label(top, "met2", name, x, y)
+    return top, [bares[name] for name, _, _, _ in blocks if name != "precharge"]
+
+
 # OUTPUT
 def write(folder, top, others=()):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -778,6 +856,7 @@ def main():
     write(args.out, sense_amp())
     write(args.out, *sense_slice())
     write(args.out, *replica_load())
+    write(args.out, *replica_periphery())
     write(args.out, *quad())
 
 

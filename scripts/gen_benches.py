@@ -14,6 +14,7 @@ CAL_CYCLES = 17    # edges left to calibration before the first access (it takes
 EDGE = 0.1         # ns, stimulus rise and fall
 VECTORS = "benches" # folder of the vector tables under $ROOT
 STEP = "200p"      # largest time step; edges are resolved by the truncation error control
+SETUP = 0.3        # ns, dout sampled this long before the capturing edge, a kit register's setup at ss
 PARENTS = ["cells/cal_fsm_cosim.spice", "cells/detector.spice", "cells/replica_wordline.spice", "cells/timing_wordline.spice",
            "cells/replica_column.spice"]
 
@@ -69,7 +70,7 @@ class Plan:
     def __init__(self, name, top, bits, ops):
         self.name, self.top, self.bits, self.ops = name, top, list(bits), ops
         self.first = CAL_CYCLES
-        self.end = edge(self.first + len(ops) + 1) + 2.0
+        self.end = edge(self.first + len(ops)) + 1.0      # the last sample and the last wordline window end at this edge
 
     def columns(self):
         """Inputs in the vector table's order, buses most significant bit first."""
@@ -107,10 +108,10 @@ class Plan:
         return "\n".join(out) + "\n"
 
     def checks(self):
-        """(sample time, expected byte, label): dout is taken by the output flop at the next edge."""
+        """(sample time, expected byte, label): dout is sampled a setup time before the next edge."""
         found = []
         for index, (kind, address, data, *rest) in enumerate(self.ops):
-            when = edge(self.first + index + 1) + PERIOD / 2
+            when = edge(self.first + index + 1) - SETUP
             if kind == "R":
                 found.append((when, data, f"read {address}"))
             elif kind == "WH":
@@ -140,9 +141,10 @@ class Plan:
         for port in ports[:inputs]:
             size = 8 if port == "clk" else 2
             out.append(f"Xb{port} {port}_s 0 0 vdrv vdrv {port} sky130_fd_sc_hd__buf_{size}")
-        out += ["", "* MACRO", "Xdut " + " ".join(ports) + f" tsuru_{self.top}", "", "* OUTPUT LOADS"]
+        out += ["", "* MACRO", "Xdut " + " ".join(ports) + f" tsuru_{self.top}", "", "* OUTPUT LOADS",
+                "* a capture register's input and its wire; dout is sampled where the register would take it"]
         for b in self.bits:
-            out += [f"Xq{b} clk dout{b} 0 0 vdrv vdrv q{b} sky130_fd_sc_hd__dfxtp_1", f"Cq{b} dout{b} 0 10f"]
+            out += [f"Cq{b} dout{b} 0 12f"]
         measures, waves = self.measures()
         out += ["", "* ANALYSIS", f".tran {STEP} {self.end:.1f}n", *measures]
         # A whole-top run that keeps every node grows to about 4 GB, so only what is measured is kept
@@ -158,7 +160,7 @@ class Plan:
                  *(f"meas tran trim{i}_v find v(trim{i}) at={first}n" for i in range(4)),
                  "meas tran t_ready when v(ready)=0.5*vdd rise=1"]
         for number, (when, _, _) in enumerate(self.checks()):
-            lines += [f"meas tran s{number}_{b} find v(q{b}) at={when}n" for b in self.bits]
+            lines += [f"meas tran s{number}_{b} find v(dout{b}) at={when}n" for b in self.bits]
         for number, index in enumerate(i for i, op in enumerate(self.ops) if op[0] == "R"):
             t_edge = edge(self.first + index)
             window = f"from={t_edge - 1}n to={t_edge + PERIOD}n"

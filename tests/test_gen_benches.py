@@ -92,3 +92,18 @@ def test_committed_benches_are_generated(tmp_path):
     gen_benches.main(["--out", str(tmp_path)])
     for path in sorted(tmp_path.iterdir()):
         assert (ROOT / "benches" / path.name).read_text() == path.read_text(), f"benches/{path.name} is stale; run make benches"
+
+
+@pytest.mark.parametrize("name", sorted(gen_benches.BENCHES))
+def test_dout_is_sampled_where_a_register_takes_it(name):
+    bench = plan(name)
+    reads = [index for index, op in enumerate(bench.ops) if op[0] in ("R", "WH")]
+    samples = bench.checks()
+    assert len(samples) == len(reads)
+    for index, (when, _, _) in zip(reads, samples):
+        launch, capture = gen_benches.edge(bench.first + index), gen_benches.edge(bench.first + index + 1)
+        # after the 6 ns access limit, and before the next edge by the register's setup
+        assert launch + 6.0 < when < capture - 0.1
+    assert f"find v(dout{bench.bits[0]}) at={samples[0][0]}n" in bench.deck()
+    assert "dfxtp" not in bench.deck()
+    assert bench.end >= samples[-1][0] + 1.0

@@ -11,7 +11,7 @@ import core  # noqa: E402
 
 LVTN = core.LAYERS["lvtn"]
 TOPS = ["bitcell_svt", "bitcell_lvtpg", "bitcell_lvt", "bitcell_quad", "precharge", "dl_precharge",
-        "mux_leg", "write_driver", "sense_amp", "sense_slice", "replica_load"]
+        "mux_leg", "write_driver", "sense_amp", "sense_slice", "replica_load", "replica_periphery"]
 
 
 def shapes(cell, layer):
@@ -97,6 +97,44 @@ def test_replica_load_has_four_replica_cells_at_the_far_end():
     assert len(straps["idle_strap"]) == 388
     top_row = round(core.SLICE_ROWS * core.CELL_HEIGHT, 6)
     assert sorted(round(x / core.CELL_WIDTH, 6) for x, y in straps["replica_strap"] if round(y, 6) == top_row) == [0, 1, 2, 3]
+
+
+def test_replica_periphery_has_six_copies_and_five_sense_amplifiers():
+    periphery, _ = core.replica_periphery()
+    origins = {}
+    for reference in periphery.references:
+        origins.setdefault(reference.cell.name, []).append(round(reference.origin[0], 6))
+    assert "precharge" not in origins
+    for name in ("mux_leg", "dl_precharge", "write_driver"):
+        assert len(origins[name]) == core.REPLICA_PERIPHERY_COPIES == 6
+    assert len(origins["sense_amp"]) == 5
+    steps = sorted(origins["mux_leg"])
+    assert [round(b - a, 6) for a, b in zip(steps, steps[1:])] == [core.PERIPHERY_PITCH] * 5
+    assert max(origins["sense_amp"]) < max(origins["write_driver"])
+
+
+def data_line(cell, level, shift=0):
+    """met2 shapes centred on a data line's level, moved left by shift"""
+    found = []
+    for polygon in shapes(cell, "met2"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if abs((y0 + y1) / 2 - level) < 1e-6:
+            found.append((round(x0 - shift, 4), round(x1 - shift, 4)))
+    return sorted(found)
+
+
+def test_every_replica_copy_carries_the_slice_data_line():
+    slice_cell, _ = core.sense_slice()
+    periphery, _ = core.replica_periphery()
+    blocks = core.periphery_blocks()
+    level = core.periphery(gdstk.Cell("probe"), blocks, {name: block for name, block, _, _ in blocks})["levels"]["dl"]
+    expected = data_line(slice_cell, level)
+    assert expected
+    pitch = core.PERIPHERY_PITCH
+    for copy in range(core.REPLICA_PERIPHERY_COPIES):
+        shift = copy * pitch
+        window = [(x0, x1) for x0, x1 in data_line(periphery, level, shift) if -1 < x0 and x1 < pitch - 1]
+        assert window == expected
 
 
 # MERGED NETLIST

@@ -50,7 +50,7 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Detector thresholds checked | at least 16 | 17 | logic | met | F |
 | Calibration logic slack and routing | | | | flow not built | |
 | Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | D |
-| The same, slice and replica cell array extracted (own) | 1.5 to 1.6 | 1.481 to 1.601 | ff_hot, ss_cold | missed | G |
+| The same, slice and replica extracted (own) | 1.5 to 1.6 | 1.551 to 1.581 | ff_hot, sf_cold | met | G |
 | Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | D |
 | Smallest delay-line step (own) | at least 2 ps | 12.2 ps | ff_hot | met | D |
 | Timing wordline rise against the full row path (own) | -10 to 10 ps | -6.2 to 6.8 ps | ff_hot, sf_cold | met | H |
@@ -75,8 +75,8 @@ The runs:
   schematic), which differs from the landed one in its launch chain, its longest tap, its data-line
   wire and its timing wordline. Not rerun on the landed design before the end of the session.
 - F. `signoff sim fsm`, logic simulation in Icarus.
-- G. `signoff sim signoff/tsuru_core.toml drawn_ratio` at tt, ff_hot and ss_cold on the landed
-  design, and `signoff run signoff/tsuru_core.toml` for the slice rows.
+- G. `signoff run signoff/tsuru_core.toml` on the design with the replica's periphery drawn,
+  extracted.
 - H. The timing wordline bench at the five corners on the landed cell, schematic.
 
 The calibrated code lies between 2 (sf_cold) and 13 (fs_hot) over the split samples of run A,
@@ -137,8 +137,10 @@ mixed 2 x 2 block pass Magic DRC, the kit's KLayout deck and netgen LVS in
 The sense slice holds column 31 with its 64 lvt cells (48 of them with the wordline tied low),
 its precharge, one mux leg, the data-line precharge, the write driver and the sense amplifier,
 whose input pair is a cross-coupled quad. The replica's cell array is drawn from the same cell
-with the idle cells strapped to the rails, and is signed off on a netlist in which the parallel
-devices are merged (`layout/merge.py`). The wire loads of the schematic tops (`bl_segment` and
+with the idle cells strapped to the rails. Its periphery is drawn by the code that places the
+slice's, as six copies of the open mux leg, data-line precharge, write driver and data line, with
+five sense amplifiers held in reset (the detector is the sixth sense input). Both replica cells are
+signed off on netlists in which the parallel devices are merged (`layout/merge.py`). The wire loads of the schematic tops (`bl_segment` and
 `wl_segment`) use the drawn lengths and the capacitance extracted from the cell inside a block.
 
 ![sense slice](doc/slice_layout.png)
@@ -191,7 +193,7 @@ make benches  # regenerate the macro-level testbenches, their vector tables and 
 | scripts | generators, the hybrid map and the measurements that the benches' post steps run |
 | signoff | configuration, the specification's locked limits and the pending list |
 | tests | pytest tests of the scripts, with cases in tests/cases and planted faults in tests/faults |
-| layout | the gdstk script of the cell, the sense slice and the replica's cell array, and the merge of parallel devices |
+| layout | the gdstk script of the cell, the sense slice and the replica's cell array and periphery, and the merge of parallel devices |
 | doc | design review table, CPU-time table, crossing runs and notes on design failures |
 
 Each macro-level bench reads its inputs (rst_n, ce, we, addr and din) from a vector table, one
