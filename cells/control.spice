@@ -44,7 +44,8 @@ Xkl sae_raw sae_max wmode vss vss vdd vdd live sky130_fd_sc_hd__mux2i_1
 * The timing wordline leaves at once and starts the delay line, while the array and replica
 * wordlines wait for the chain below. The delay line then times bitline development alone, from
 * the far cell's wordline arriving to the kill. The timing wordline falls with start_d, after the
-* array wordline.
+* array wordline. The chain's length sets where in the delay line's range the calibrated codes
+* fall, and the write wordline, which ends at the longest tap, shortens by the same time.
 Xl1 start start_b vdd vss driver
 Xl2 start_b vdd vss vss vdd vdd start_g sky130_fd_sc_hd__and2_1
 Xl3 start_g start_8 vdd vss driver wn1=1.95 wp1=3.0 wn2=5.2 wp2=8.0
@@ -53,18 +54,20 @@ Xl5 start_l4 vss vss vdd vdd start_l5 sky130_fd_sc_hd__buf_2
 Xl6 start_l5 vss vss vdd vdd start_l6 sky130_fd_sc_hd__dlygate4sd1_1
 Xl7 start_l6 vss vss vdd vdd start_l7 sky130_fd_sc_hd__dlygate4sd1_1
 Xl8 start_l7 vss vss vdd vdd start_l8 sky130_fd_sc_hd__buf_2
-Xl9 start_l8 vss vss vdd vdd start_d sky130_fd_sc_hd__buf_1
+Xl9 start_l8 vss vss vdd vdd start_l9 sky130_fd_sc_hd__buf_2
+Xl10 start_l9 vss vss vdd vdd start_d sky130_fd_sc_hd__buf_1
 Xwt start start_d vss vss vdd vdd tw_en sky130_fd_sc_hd__or2_2
 
 * SENSE ENABLE SPLIT
-* Sense enable waits three delay gates after the wordline kill, so the far end of the wordline has
-* fallen by the time the split is sensed and the bitlines stop where they are sensed. The kill,
-* not sense enable, then ends bitline development, and the launch chain's two delay gates and
-* buffers set where in the delay line's range the calibrated codes fall. The detector branch repeats the read gate and its buffer, so the array branch is
-* never earlier.
+* Sense enable waits four delay gates after the wordline kill, so it comes as the far end of the
+* wordline falls and the kill, not sense enable, ends bitline development. With three gates the
+* detector strobe came 50 to 150 ps before the replica wordline fell, by a different amount at
+* each corner, and cut the trial window unevenly. The detector branch repeats the read gate and its
+* buffer, so the array branch is never earlier.
 Xsd1 sae_raw vss vss vdd vdd sae_d1 sky130_fd_sc_hd__dlygate4sd1_1
 Xsd2 sae_d1 vss vss vdd vdd sae_d2 sky130_fd_sc_hd__dlygate4sd1_1
-Xsd3 sae_d2 vss vss vdd vdd sae_d3 sky130_fd_sc_hd__clkdlybuf4s25_1
+Xsd3 sae_d2 vss vss vdd vdd sae_d4 sky130_fd_sc_hd__clkdlybuf4s25_1
+Xsd4 sae_d4 vss vss vdd vdd sae_d3 sky130_fd_sc_hd__dlygate4sd1_1
 Xsb sae_d3 sae_b vdd vss driver
 Xrm we_q trial vss vss vdd vdd rmode sky130_fd_sc_hd__nor2_1
 Xrg sae_b rmode vss vss vdd vdd sae_g sky130_fd_sc_hd__and2_1

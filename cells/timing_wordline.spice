@@ -50,14 +50,16 @@ XPY4 wl0 x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * WORDLINE
 * The delay line and echo buffer at the far end are not scaled, and they load the line as much as
-* the far cells' gates would. The far 21 pitches therefore carry no gates, and their resistance is
-* cut to hold the delay to the end.
+* the far cells' gates would. The far 23 pitches therefore carry no gates, and their resistance is
+* cut to hold the delay to the end. With 21, after the delay line's start input grew, the copy
+* arrived 2 to 17 ps late (timing_wordline bench, schematic).
 Xw1 wl0 wl2 vss timing_pair
 Xw2 wl2 wl4 vss timing_pair
 Xw3 wl4 wl6 vss timing_pair
 Xw4 wl6 wl8 vss timing_pair
 Xw5 wl8 wl10 vss timing_pair
-Xw6 wl10 wl12 vss timing_pair
+Xf11 wl10 wl11 vss timing_far
+Xf12 wl11 wl12 vss timing_far
 Xf13 wl12 wl13 vss timing_far
 Xf14 wl13 wl14 vss timing_far
 Xf15 wl14 wl15 vss timing_far

@@ -184,7 +184,8 @@ circuit's measured figures, and the lvtn rule in the installed Magic technology 
    * - 16
      - With the replica at 1.5 times, a 25 mV guard step leaves about 88 mV at 3 sigma at ss_cold.
      - high
-     - The unit step is 1.5 times larger (14.4 to 17.4 ps at tt), and one guard step is added.
+     - The unit step is larger (21.4 to 25.9 ps at tt on the delay_line bench, against 9.3 to 11.8 ps
+       in the first circuit), and one guard step is added.
      - Split bench at every corner with eight samples on the extracted slice (``bitline_split``),
        with ``split_cal_fail`` so that a sample that fails calibration fails its corner.
    * - 17

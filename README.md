@@ -108,8 +108,8 @@ enable, precharge is released, and then the wordline enable rises. A timing word
 of the row path, starts the delay line at once, while the array and replica wordlines wait for a
 launch chain. In reads and calibration trials the delay line's output closes the array and replica
 wordlines, so bitline development runs from the far cell's wordline arriving to that kill. Sense
-enable follows the kill through three delay gates, so the far end of the wordline has fallen
-(about 60 ps earlier at tt) and the bitlines have stopped where the split is sensed. Sense enable
+enable follows the kill through four delay gates, so it comes as the far end of the wordline
+falls (4 ps after it at tt) and the bitlines have stopped where the split is sensed. Sense enable
 fires the eight sense amplifiers in a read cycle only, through a read gate. A write closes its
 wordline at the delay line's longest tap, so write time does not follow the code, and write
 enable ends with the access, before precharge.

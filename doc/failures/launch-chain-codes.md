@@ -14,7 +14,7 @@ far end. Taking the third gate out of the launch chain gave code 4 at tt (access
 three delay gates gave 8 to 12 at ss_cold and 8 to 9 at ff_hot, and the chain kept, two delay
 gates and two buffers, gives 2 to 6 at sf_cold and 8 to 14 at fs_hot (split bench, eight samples
 each, extracted slice). The spread between those corners is the subject of the note on the delay
-range.
+range, which also added a third buffer to the chain.
 
 A change to the launch chain also changes the write wordline, which ends at a fixed tap, so the
 two are set together (see the note on average power).
