@@ -2,9 +2,9 @@ CPU time
 ========
 
 Every ngspice run uses one thread, so the wall time of a run is its CPU time when the machine is
-not oversubscribed. Each figure below is taken from the times at which a run's deck and its log
-were written. The runs shared an 8-core machine with other work, at a load of 9 to 16, so each
-figure is an upper bound and a run alone is faster.
+not oversubscribed. The figures below are from ``.ci/run`` on a clean clone of the design as
+landed, with an empty home directory on an 8-core machine that ran nothing else. Each run's time is
+taken from the times at which its deck and its log were written.
 
 .. list-table::
    :header-rows: 1
@@ -14,49 +14,49 @@ figure is an upper bound and a run alone is faster.
      - Runs
      - CPU minutes
      - Longest run (minutes)
-     - Run
    * - march
      - whole
-     - 2 (sf_cold, ss_cold)
-     - 91
-     - 46
-     - ``signoff sim march`` at two corners, design of step 6 in the power note
+     - 5
+     - 141
+     - 30.3 (ss_cold)
    * - split
      - far-bit, extracted slice
-     - 35 of 40
-     - 184
-     - 9.7
-     - ``.ci/run`` on a clean clone of the design as landed, stopped at the end of the session
+     - 40
+     - 124
+     - 3.5 (sf_cold)
    * - access
      - far-bit, extracted slice
      - 5
-     - 56
-     - 11.7
-     - the same ``.ci/run``
+     - 17
+     - 3.7 (sf_cold)
    * - reset
      - whole
-     - 1
+     - 2
      - 17
-     - 17
-     - ``signoff sim reset`` at tt, design of step 6
+     - 8.9 (ss_cold)
    * - function
      - whole
      - 1
-     - 14
-     - 14
-     - ``signoff sim function`` at tt, design of step 6
+     - 6.5
+     - 6.5
    * - power
      - whole
      - 1
-     - 8.7
-     - 8.7
-     - ``signoff sim power`` at tt, design as landed
+     - 6.5
+     - 6.5
+   * - snm, leakage, replica_ratio, delay_line, timing_wordline, fsm
+     - blocks
+     - 167
+     - about 4
+     - 0.3
 
-The first circuit's whole CI took 491 CPU minutes and 87 minutes of wall time. This design has
-not been through a whole ``.ci/run`` yet. From the table, the five March runs come to about 230
-CPU minutes, the 40 split runs to about 210, and the whole run to about 560, so the whole CI
-takes about 70 to 80 minutes on 8 cores against the 45 minutes asked for, and the March run
-about 46 minutes against 30.
+The whole ``.ci/run`` took 54 min 49 s of wall time and 325 CPU minutes. Of that, signoff's spec
+check of ``signoff/tsuru_buffer.toml`` took 2891 s, its fault run (the function bench again, with
+the planted fault) 323 s, and ``signoff/tsuru_core.toml`` (DRC, LVS, extraction and the drawn rows)
+about 75 s. The spec check starts the access and split runs first, so the five March runs start
+about 17 minutes in, and the March run at ss_cold then sets the end of the check. Both the whole run
+(45 minutes asked for) and the longest run (30 minutes asked for) are over their budgets, and the
+item stays open.
 
 What was cut
 ------------
@@ -95,8 +95,11 @@ CPU with every March row met (320 of 320 bits, code 5).
 Solver options tried and not kept
 ---------------------------------
 
-Each option was tried on a copy of that March deck at tt, then on the access bench and the split
-bench with its eight samples at ss_cold, against the same decks without it.
+Each option was first tried on a copy of that March deck at tt, run by ngspice directly, then on
+the access bench and the split bench with its eight samples at ss_cold through ``signoff sim``,
+against the same benches without it. The direct copies did not read signoff's ngspice init file
+(compatibility mode hsa among others), so their CPU times compare the option together with that
+difference. The ss_cold runs compare the option alone.
 
 .. list-table::
    :header-rows: 1
@@ -104,24 +107,24 @@ bench with its eight samples at ss_cold, against the same decks without it.
    * - Option
      - March CPU at tt
      - Figures
-   * - none (the deck as committed)
+   * - none (``signoff sim``)
      - 1624 s
      - code 5; access 4.363 ns and split 130.7 to 238.6 mV at ss_cold
-   * - ``set xtrtol=2``
+   * - ``set xtrtol=2`` (direct copy)
      - 1274 s (-22 %)
      - code 6 at tt in place of 5; not run further
-   * - ``.option bypass=1``
+   * - ``.option bypass=1`` (direct copy, then ``signoff sim`` at ss_cold)
      - 1134 s (-30 %)
      - code 5 at tt and every March bit alike, but at ss_cold the access bench calibrates at 8 in
        place of 7 (4.388 ns), and two of the eight split samples one code lower, so the worst split
        falls to 124.7 mV (-4.6 %)
 
-A code that moves by one step moves the split by 5 % or more, so neither option keeps every figure
-within 1 % and neither is used. Both change how closely the detector's threshold crossing is
-resolved, and the calibration sits on that crossing.
+A code that moves by one step moves the split by 5 % or more, so bypass does not keep every figure
+within 1 %, and neither option is used. Both change how closely the detector's threshold crossing
+is resolved, and the calibration sits on that crossing.
 
-The calibration is most of a far-bit run. A March deck stopped at the first access (190 ns of the
-991 ns) took 274 s of the 1624 s, so a whole-top run costs about the same CPU for each nanosecond
+The calibration is most of a far-bit run. A direct copy of the March deck stopped at the first access
+(190 ns of the 991 ns) took 274 s, against 1624 s for the whole run, so a whole-top run costs about the same CPU for each nanosecond
 simulated, idle or not, and the split bench spends 185 of its 231 ns in reset and calibration.
 
 What is left

@@ -351,7 +351,9 @@ fire first at 15 and fail calibration. The bottom of the range is unused. No sam
 fires below code 9, so nine codes are spare at the bottom. The cause is the offset of the line, not
 its span. Its code-0 delay is about nine steps shorter than any sample needs, while the 8 mismatch
 samples spread over five codes. More fixed delay in the stage, about four steps, would centre the
-codes without changing the step. This is the open item ``delay_range``.
+codes without changing the step. The delay line was re-centred later, with larger loads and
+more fixed delay (see the note on the delay range over corners), and the crossings have not been
+run on that design (``crossing_runs`` in ``signoff/pending``).
 
 **A replica pulse at power-up.** 19 of the 56 calibrated split runs, at every crossing and at
 ss_cold, count six trials in place of five, and 5 of the 32 carried reads count one. The extra

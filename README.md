@@ -34,55 +34,52 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| Read access, clock to dout, farthest cell | at most 6 ns | 4.34 ns | ss_cold | met | A |
-| Read access at typical (stretch) | at most 3 ns | 2.77 ns | tt | met | A |
-| Bitline split at sense enable, 8 mismatch samples | at least 100 mV | 126 mV | ss_cold | met | A |
-| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 235 mV | ff_hot | met | B |
-| Read SNM, lvtpg cell | at least 50 mV | 221 mV | ff_hot | met | B |
-| Read SNM, lvt cell | at least 50 mV | 213 mV | ff_hot | met | B |
-| Array leakage below the all-lvt array | at least 15 % | 55.0 % | ff_hot | met | D |
+| Read access, clock to dout, farthest cell | at most 6 ns | 4.64 ns | ss_cold | met | A |
+| Read access at typical (stretch) | at most 3 ns | 2.90 ns | tt | met | A |
+| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 196 mV | sf_cold, sample 3 | met | A |
+| Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV (235 mV extracted) | ff_hot | met | A, B |
+| Read SNM, lvtpg cell | at least 50 mV | 213 mV (221 mV extracted) | ff_hot | met | A, B |
+| Read SNM, lvt cell | at least 50 mV | 213 mV (213 mV extracted) | ff_hot | met | A, B |
+| Array leakage below the all-lvt array | at least 15 % | 55.0 % | ff_hot | met | A |
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
-| March C- over eight addresses | 320 bits | 320 of 320 | sf_cold, ss_cold | met | E |
-| Calibration cycles (stretch) | at most 48 | 15 | sf_cold, ss_cold | met | E |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.724 mW | tt | met | A |
+| March C- over eight addresses | 320 bits | 320 of 320 | every corner | met | A |
+| Calibration cycles (stretch) | at most 48 | 15 | every corner | met | A |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.739 mW | tt | met | A |
 | Model access error | at most 15 % | | | model not built | |
-| Calibration logic bench failures | 0 | 0 | logic | met | F |
-| Detector thresholds checked | at least 16 | 17 | logic | met | F |
+| Calibration logic bench failures | 0 | 0 | logic | met | A |
+| Detector thresholds checked | at least 16 | 17 | logic | met | A |
 | Calibration logic slack and routing | | | | flow not built | |
-| Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | D |
-| The same, slice and replica extracted (own) | 1.5 to 1.6 | 1.551 to 1.581 | ff_hot, sf_cold | met | G |
-| Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | D |
-| Smallest delay-line step (own) | at least 2 ps | 12.2 ps | ff_hot | met | D |
-| Timing wordline rise against the full row path (own) | -10 to 10 ps | -6.2 to 6.8 ps | ff_hot, sf_cold | met | H |
-| Timing wordline fall against the full row path (own) | at least -20 ps | 0.9 ps | ff_hot | met | H |
-| Timing wordline energy over the full row path's (own) | at most 0.333 | 0.304 | fs_hot | met | H |
+| Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | A |
+| The same, slice and replica extracted (own) | 1.5 to 1.6 | 1.551 to 1.581 | ff_hot, sf_cold | met | B |
+| Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | A |
+| Smallest delay-line step (own) | at least 2 ps | 18.5 ps | ff_hot | met | A |
+| Timing wordline rise against the full row path (own) | -10 to 10 ps | -6.6 to 6.4 ps | ff_hot, sf_cold | met | A |
+| Timing wordline fall against the full row path (own) | at least -20 ps | -3.4 ps | tt | met | A |
+| Timing wordline energy over the full row path's (own) | at most 0.333 | 0.305 | fs_hot | met | A |
 | Wrong wordlines, function bench (own) | 0 | 0 | tt | met | A |
+| Wrong wordlines, March bench (own) | 0 | 0 | every corner | met | A |
+| Calibration trials whose code moved before the replica wordline (own) | 0 | 0 | every corner | met | A |
 | Checked bits read back wrong, function bench (own) | 0 | 0 | tt | met | A |
-| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt, ss_cold | met | E (tt), D (ss_cold) |
-| Failed calibrations, access bench (own) | 0 | 0 | every corner | met | A |
-| Failed calibrations, split bench (own) | 0 | 1 | sf_cold, one of 8 samples | missed | A |
-| Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | G |
+| Data kept over a reset in mid-write (own) | 32 bits | 32 of 32 | tt, ss_cold | met | A |
+| Failed calibrations, access and March benches (own) | 0 | 0 | every corner | met | A |
+| Failed calibrations, split bench (own) | 0 | 0 | every corner, 8 samples each | met | A |
+| Failed calibrations, power bench (own) | 0 | 0 | tt | met | A |
+| Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | B |
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the design as landed. Its access, split, function and power
-  runs finished before the end of the session, and the rest of that run did not. The far-bit top simulates
-  column 31 and bit 7's periphery as the extracted slice and the replica's cell array extracted,
-  with the decoder and wordline schematic.
-- B. `signoff run signoff/tsuru_core.toml`, the extracted cells.
-- D. `signoff sim` of the bench at its row's corners on the design as landed, schematic.
-- E. `signoff sim` on an earlier state of this design (step 6 of `doc/failures/average-power.md`,
-  schematic), which differs from the landed one in its launch chain, its longest tap, its data-line
-  wire and its timing wordline. Not rerun on the landed design before the end of the session.
-- F. `signoff sim fsm`, logic simulation in Icarus.
-- G. `signoff run signoff/tsuru_core.toml` on the design with the replica's periphery drawn,
-  extracted.
-- H. The timing wordline bench at the five corners on the landed cell, schematic.
+- A. `.ci/run` on a clean clone of the design as landed (55 minutes of wall time on 8 cores,
+  SIGNOFF OPEN with only the pending rows open), `signoff/tsuru_buffer.toml`. The far-bit top
+  (access and split) simulates column 31 and bit 7's periphery as the extracted slice and the
+  replica's cell array extracted, with the decoder and wordline schematic. The other benches are
+  schematic.
+- B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
+  replica.
 
-The calibrated code lies between 2 (sf_cold) and 13 (fs_hot) over the split samples of run A,
-and one sf_cold sample fired at code 0 and raised cal_fail. The range from sf_cold to fs_hot is
-wider than the delay line's, which is an open item (`delay_range`, `split_cal_fail`). The open
-rows, with their measured figures and reasons, are in `signoff/pending`.
+The calibrated code lies between 4 and 12 over the split samples of run A: 4 to 7 at tt and
+sf_cold, 7 to 10 at ss_cold, 6 to 8 at ff_hot and 8 to 12 at fs_hot, so two codes stay spare at
+each end at every corner and sample. The open rows, with their measured figures and reasons, are
+in `signoff/pending`.
 
 ## Ports
 
@@ -149,8 +146,8 @@ signed off on netlists in which the parallel devices are merged (`layout/merge.p
 
 Two commands set up and check a fresh machine, from the repository's root. `make demo` takes about
 ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
-`make test` takes more than an hour on eight cores, nearly all of it in `signoff run` (the first
-circuit's whole CI run took 87 minutes of wall time, schematic).
+`make test` takes about an hour on eight cores, nearly all of it in `signoff run` (55 minutes of
+wall time for `.ci/run` on a clean clone of the design as landed).
 
 ```
 make demo     # calibrate, write and read back at tt on the whole macro, then print every access

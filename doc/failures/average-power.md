@@ -30,6 +30,7 @@ Every figure is from `signoff sim signoff/tsuru_buffer.toml power --corner tt` o
 | 8 | a third delay gate back in the launch chain | 0.827 mW |
 | 9 | launch chain of two delay gates and two buffers, longest tap 12 units, and the timing wordline a scaled copy (0.30 of the full copy's energy, timing_wordline bench) | 0.726 mW |
 | 10 | delay loads 1.6 times larger with a precharge device twice as wide, a fourth delay gate in the sense path, a third buffer in the launch chain and the longest tap's load grown with it (see the note on the delay range) | 0.735 mW |
+| 11 | two more gate-free pitches at the timing wordline's far end, for the heavier delay-line input (`.ci/run` on a clean clone) | 0.739 mW |
 
 Step 3 is not a design change. The drawn cell's bitline is twice as long as estimated and carries
 3.6 times the wire capacitance, so bitline precharge grew with it.

@@ -151,3 +151,21 @@ wordline drives. The timing wordline bench then put the copy 2.0 to 17.4 ps afte
 wordline (four corners outside the own row's 10 ps). Two more of its far pitches carry no gate
 (23 in place of 21), which brings the rise back to -6.6 to 6.4 ps and the fall to -3.4 to 19.1 ps,
 with the energy ratio at 0.300 to 0.305 (timing_wordline bench at the five corners, schematic).
+
+## Clean-clone run
+
+`.ci/run` on a clean clone of the design as landed (split bench, eight samples a corner, far-bit top
+with the extracted slice and replica cell array) gives:
+
+| Corner | Trim over the samples | Split (mV) | Access bench trim and time |
+|---|---|---|---|
+| tt | 4 to 7 | 234 to 333 | 5, 2.90 ns |
+| ss_cold | 7 to 10 | 201 to 328 | 8, 4.64 ns |
+| ff_hot | 6 to 8 | 271 to 369 | 7, 2.31 ns |
+| sf_cold | 4 to 7 | 196 to 325 | 5, 3.83 ns |
+| fs_hot | 8 to 12 | 202 to 327 | 9, 3.72 ns |
+
+No sample raised cal_fail, and every trim lies between 2 and 13. The same run met March C- at
+every corner (codes 5 to 8), the reset row at tt and ss_cold, average power at 0.739 mW and the
+timing wordline rows. The read access at typical, a stretch row, is 2.90 ns against 3 ns. The
+crossings have not been run on this design.
