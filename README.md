@@ -197,7 +197,8 @@ Each macro-level bench reads its inputs (rst_n, ce, we, addr and din) from a vec
 line for each time at which they change, with the operation written above it. The deck finds the
 table as `$ROOT/benches/NAME.vec`, which signoff resolves to the project's root, and feeds it
 through an XSPICE d_source and a dac_bridge with 100 ps ramps into the kit buffers that drive the
-macro. The clock is a pulse source.
+macro. The clock is a pulse source. Each output carries 12 fF for a capture register's input and
+its wire, and dout is sampled 0.3 ns before the clock edge that would capture it.
 
 ## Simulated tops
 
