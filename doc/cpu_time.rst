@@ -53,7 +53,9 @@ taken from the times at which its deck and its log were written.
 The whole ``.ci/run`` took 54 min 49 s of wall time and 325 CPU minutes. Of that, signoff's spec
 check of ``signoff/tsuru_buffer.toml`` took 2891 s, its fault run (the function bench again, with
 the planted fault) 323 s, and ``signoff/tsuru_core.toml`` (DRC, LVS, extraction and the drawn rows)
-about 75 s. The spec check starts the access and split runs first, so the five March runs start
+about 75 s. A second ``.ci/run`` of the same circuits on a clean clone gave the same figures in
+62 min 54 s and 376 CPU minutes (March at sf_cold 34.5 minutes), so the machine's speed moves a
+whole run by about 15 %. The spec check starts the access and split runs first, so the five March runs start
 about 17 minutes in, and the March run at ss_cold then sets the end of the check. Both the whole run
 (45 minutes asked for) and the longest run (30 minutes asked for) are over their budgets, and the
 item stays open.
