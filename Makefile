@@ -3,7 +3,7 @@ CONFIG  := signoff/tsuru_buffer.toml
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff gds picture tables map tops benches fsm pending clean
+.PHONY: demo test pytest signoff gds picture tables map tops benches fsm flow model-params pending clean
 
 # DEMO
 # The typical write-and-read bench on the whole macro, then what it wrote and read
@@ -37,6 +37,17 @@ build/fsm/cal_fsm.vvp: rtl/cal_fsm.sv
 
 fsm: build/fsm/cal_fsm.vvp
 	$(PYTHON) scripts/fsm_bench.py build/fsm/bench
+
+# Synthesis to routed layout in the kit's OpenROAD flow at the slow and fast corners, then its
+# worst slacks and routing violations
+flow:
+	$(PYTHON) scripts/flow_bench.py build/flow
+
+# MODEL
+# The model's parameters at each corner, from the model bench's folder of a signoff run
+RUN ?= build/signoff/tsuru_buffer
+model-params:
+	$(PYTHON) scripts/model_params.py $(RUN)/spec/model --source "$(SOURCE)"
 
 # LAYOUT
 # Bit cells, the mixed 2 x 2 block, the sense slice and the replica, drawn by one gdstk script

@@ -200,5 +200,10 @@ circuit's measured figures, and the lvtn rule in the installed Magic technology 
      - A model that sums only the wordline, delay line, sense amplifier and latch misses half of the
        access.
      - high
-     - One parameter for each stage of the self-timed path, each from its own block run.
-     - The model is not built yet (``model``, ``model_access_error``).
+     - One parameter for each stage of the self-timed path, each from its own block run: clock
+       buffer and access register, pre_n and start, timing wordline, delay line at the calibrated
+       code, sense-enable delay gates and read gate, sense amplifier, latch and output. The sum at
+       the model's code was checked against the far-bit top with that code held before the rest of
+       the model was built (0.2 % at tt).
+     - Model bench at every corner (``model.access_error_pct``, row ``model_access_error``), and
+       the own row ``model_read_access`` at ss_cold.

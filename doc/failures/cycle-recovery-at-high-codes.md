@@ -1,0 +1,38 @@
+# An access at code 12 at ss_cold swallows the next one
+
+The model bench first ran its sixteen calibration trials back to back, one a cycle, on the control,
+timing wordline, delay line and replica path (no array). At ss_cold the trial at code 13 never
+started. The trial before it, at code 12, left the self-timed path still resetting at the next edge.
+
+## Split of the reset
+
+Times are from the 50 % crossings of that run (model bench path deck, schematic control and delay
+line, extracted replica cell array, ss_cold), in ns after the edge of the code-12 trial.
+
+| Event | Time |
+|---|---|
+| access ends, `act` and `start` fall | 4.7 |
+| timing wordline (`twl`) falls | 8.0 |
+| delay line output (`sae_raw`) falls | 9.0 |
+| next clock edge | 10.06 |
+| sense enable delay gates and `done` clear, `act` released | after 10.06 |
+
+`act` is held in reset by `done_n` until the four sense-enable delay gates have passed the fall of
+`sae_raw`. Most of the reset is the timing wordline's fall, which waits for the launch chain
+(`start_d`) and then runs through its own stages, about 3.3 ns at ss_cold. The trial at code 11
+recovered in time for the trial at code 12, so the edge lies between codes 11 and 12 at ss_cold.
+
+## What it means for the macro
+
+The calibrated code at ss_cold is 7 to 10 over the split bench's samples, so one or two codes of
+margin remain. A back-to-back read or write at the calibrated code recovers in time (the March
+bench runs an access every cycle at every corner and passes). A code carried from a hotter
+calibration to ss_cold, or a higher trim at another corner, could lose accesses.
+
+## Fix
+
+No circuit change yet. The model bench now leaves an idle cycle after every trial and access, as
+the calibration logic does (two cycles a trial). A cure would release `act` from the fall of
+`sae_raw` through a shorter path than the four sense-enable delay gates, or let the timing wordline
+fall with `start` rather than `start_d` in reads. It is listed in the pending file as
+`cycle_recovery`.
