@@ -151,14 +151,27 @@ def map_counts(path=MAP):
 
 
 # PATH RUN
-# A trial at every code, then a read, a write and a read with the code at READ_CODE. Trials come
-# every other cycle as the calibration logic makes them, and the accesses leave an idle cycle too,
-# so a block that recovers slowly still gives each figure. The detector latch is cleared across
-# each launch edge and sampled just before the next edge.
+# A trial at every code, then a read, a write and a read with the code at READ_CODE. The detector
+# latch is cleared across each launch edge and sampled just before the next one, as the
+# calibration logic samples it. Trials run back to back as reads can, except that codes from
+# GAP_CODE up, and the accesses after them, wait an idle cycle: at ss_cold an access at code 12
+# leaves sense enable high past the next edge, which then starts no access.
 TRIAL_CODES = list(range(16))
-TRIAL_EDGES = [1 + 2 * code for code in TRIAL_CODES]
-READ_EDGES = [TRIAL_EDGES[-1] + 2, TRIAL_EDGES[-1] + 6]
-WRITE_EDGE = TRIAL_EDGES[-1] + 4
+GAP_CODE = 11
+
+
+def trial_edges():
+    edges, k = [], 1
+    for code in TRIAL_CODES:
+        k += code >= GAP_CODE
+        edges.append(k)
+        k += 1
+    return edges
+
+
+TRIAL_EDGES = trial_edges()
+READ_EDGES = [TRIAL_EDGES[-1] + 2, TRIAL_EDGES[-1] + 4]
+WRITE_EDGE = TRIAL_EDGES[-1] + 3
 PATH_NODES = ["clk", "xctl.act", "start", "twl", "sae_raw", "sae", "rwl_en", "rwl", "strobe", "rbl",
               "xdet.tap", "fire", "i_macro"]
 
@@ -546,10 +559,8 @@ def slice_figures(waves, vdd, i_cell_ua):
 
 # TRANSISTOR REFERENCE
 # The far-bit top with the delay code held at the model's calibrated code: a write of 0, a read,
-# a write of 1, a read, a write of 0 and a read of word 255, an idle cycle between accesses. Bit 7
-# is simulated.
-REFERENCE_ACCESSES = [("idle", 0), ("write", 0), ("idle", 0), ("read", 0), ("idle", 0), ("write", 1), ("idle", 0),
-                      ("read", 1), ("idle", 0), ("write", 0), ("idle", 0), ("read", 0)]
+# a write of 1, a read, a write of 0 and a read of word 255, back to back. Bit 7 is simulated.
+REFERENCE_ACCESSES = [("idle", 0), ("write", 0), ("read", 0), ("write", 1), ("read", 1), ("write", 0), ("read", 0)]
 
 
 def reference_deck(header, netlist, top_file, code):

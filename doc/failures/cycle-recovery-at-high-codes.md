@@ -31,8 +31,8 @@ calibration to ss_cold, or a higher trim at another corner, could lose accesses.
 
 ## Fix
 
-No circuit change yet. The model bench now leaves an idle cycle after every trial and access, as
-the calibration logic does (two cycles a trial). A cure would release `act` from the fall of
+No circuit change yet. The model bench leaves an idle cycle before each trial from code 11 up, as
+the calibration logic does for every trial. A cure would release `act` from the fall of
 `sae_raw` through a shorter path than the four sense-enable delay gates, or let the timing wordline
 fall with `start` rather than `start_d` in reads. It is listed in the pending file as
 `cycle_recovery`.
