@@ -79,10 +79,23 @@ benches:
 clean:
 	rm -rf build
 
+# DATASHEET
+# The standby bench at tt and ff_hot (about a minute), then doc/datasheet_rows.rst and the plots in
+# doc/plots/ from the signoff runs in RUN and CORE; LABEL names that run in each plot
+CORE  ?= build/signoff/tsuru_core
+LABEL ?= signoff run in $(RUN)
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --user --no-cache-dir matplotlib \
+	    || $(PYTHON) -m pip install --user --no-cache-dir --break-system-packages matplotlib
+	signoff sim $(CONFIG) standby --corner tt,ff_hot -j 2
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --core $(CORE) --standby build/signoff/tsuru_buffer.sim.standby \
+	    --label "$(LABEL)" --out doc
+
 # CROSSINGS
 # The shortest bench of each block once at the crossings of supply and temperature, and codes
-# carried from one end of the range to the other, outside CI. It takes hours on two cores, and
-# its figures are in build/crossings/runs/summary.md.
+# carried from one end of the range to the other, outside CI. It takes about 7 CPU hours: about
+# 2 hours of wall time in four lanes of two cores. Its figures are in build/crossings/runs/summary.md.
 .PHONY: crossings
 crossings: build/fsm/cal_fsm.vvp gds
 	$(PYTHON) scripts/crossings.py run

@@ -2,6 +2,8 @@ import math
 import pathlib
 import re
 import shutil
+import threading
+import time
 import tomllib
 
 import pytest
@@ -246,3 +248,83 @@ def test_table(tmp_path):
     garbled.write_text((CASE / "table.md").read_text().replace("| 241.74 ", ""))
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(garbled)
+
+
+# RUNNING IN LANES
+class FakeRuns:
+    """Stands in for signoff: split runs leave codes, one corner's split fails, every run is timed."""
+
+    def __init__(self, runs, failing=()):
+        self.runs, self.failing = runs, failing
+        self.lock = threading.Lock()
+        self.events, self.running, self.most = [], 0, 0
+
+    def __call__(self, command, log):
+        bench, corner = command[3], command[5]
+        name = pathlib.Path(command[7]).name
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            self.events.append(("start", name))
+        time.sleep(0.05)
+        if bench == "split" and corner not in self.failing:
+            write_posts(pathlib.Path(command[7]), corner, [9, 10, 8, 11, 9, 12, 10, 7])
+        with self.lock:
+            self.running -= 1
+            self.events.append(("end", name))
+        log.write_text("done\n")
+        return 1 if corner in self.failing else 0
+
+
+@pytest.fixture
+def lanes(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: crossings.subprocess.CompletedProcess(args, 0, "", ""))
+    return tmp_path / "out", tmp_path / "runs"
+
+
+def test_carried_reads_wait_for_their_calibration(lanes):
+    out, runs = lanes
+    fake = FakeRuns(runs)
+    assert crossings.run(out, runs, set(), lanes=4, simulate=fake) == 0
+    assert fake.most == 4
+    ends = [name for kind, name in fake.events if kind == "end"]
+    for source, target in crossings.CARRIES:
+        carry = crossings.carry_name(source, target)
+        assert fake.events.index(("start", carry)) > fake.events.index(("end", f"split.{source}"))
+    steps = crossings.json.loads((runs / "steps.json").read_text())
+    assert list(steps) == [crossings.step_name(*step) for step in crossings.STEPS]
+    assert steps["carry_ss_hot_to_ss_cold"]["codes"] == [9, 10, 8, 11, 9, 12, 10, 7]
+    assert len(ends) == len(crossings.STEPS)
+
+
+def test_decks_keep_every_code_found(lanes):
+    out, runs = lanes
+    crossings.run(out, runs, set(), lanes=3, simulate=FakeRuns(runs))
+    # the last write leaves decks without codes; the codes were in them while the reads ran
+    crossings.write(out, {source: [9, 10, 8, 11, 9, 12, 10, 7] for source, _ in crossings.CARRIES})
+    for source, target in crossings.CARRIES:
+        deck = (out / f"{crossings.carry_name(source, target)}.sp").read_text()
+        assert "compose held_codes values 9 10 8 11 9 12 10 7" in deck
+    assert not list(out.glob(".*"))
+
+
+def test_a_failed_calibration_leaves_its_carries_unrun(lanes):
+    out, runs = lanes
+    fake = FakeRuns(runs, failing=("ss_hot",))
+    failed = crossings.run(out, runs, set(), lanes=2, simulate=fake)
+    steps = crossings.json.loads((runs / "steps.json").read_text())
+    assert steps["split.ss_hot"]["exit"] == 1
+    assert steps["carry_ss_hot_to_ss_cold"]["exit"] is None
+    assert "sample 1" in steps["carry_ss_hot_to_ss_cold"]["error"]
+    assert steps["carry_ss_cold_to_ss_hot"]["exit"] == 1
+    # march.ss_hot, split.ss_hot, delay_line.ss_hot and the carries into or from ss_hot
+    assert failed == 5
+
+
+def test_one_lane_runs_in_order(lanes):
+    out, runs = lanes
+    fake = FakeRuns(runs)
+    crossings.run(out, runs, {"split.ss_cold", "carry_ss_cold_to_ss_cold"}, lanes=1, simulate=fake)
+    assert fake.most == 1
+    assert [name for kind, name in fake.events if kind == "start"] == ["split.ss_cold", "carry_ss_cold_to_ss_cold"]
