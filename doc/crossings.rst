@@ -76,7 +76,8 @@ How the runs are made
 the project's configuration whose include points at a copy of the locked limits with the six corners
 above added. The copy is never locked and CI never reads it. Every run is one ``signoff sim`` of one
 bench at one corner, on two cores, so the rows of the configuration are judged at that corner with
-their own limits. The split bench runs its 8 mismatch samples and the SNM bench its 30 samples at
+their own limits. Four runs go at once, the March runs first, and a carried read starts when the
+split run that calibrates its code has ended. The split bench runs its 8 mismatch samples and the SNM bench its 30 samples at
 1.62 V. The March bench runs without mismatch. The journal of a run (start, end, exit status and a
 digest of ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``) and every figure go to
 ``build/crossings/runs/summary.md``.
@@ -106,22 +107,23 @@ supply and temperature. All carries are at ss, the corner with the least split. 
 105 C, 1.62 V.
 
 The method was checked by carrying the ss_cold code back to ss_cold. A sample's carried split
-differed from its calibrated split by 0.2 mV to 15.6 mV (1.9 mV for the worst sample, 143.0 mV
-against 141.2 mV). We did not find the cause of the larger differences. Runs of one deck are
+differed from its calibrated split by 1.7 mV to 12.8 mV (11.9 mV for the worst sample, 212.7 mV
+against 200.8 mV). We did not find the cause of the larger differences. Runs of one deck are
 repeatable, and the held code reached the delay line in every sample. The carried figures below are
-therefore good to about 16 mV.
+therefore good to about 13 mV.
 
 Results
 -------
 
-All figures come from one run of ``make crossings``, started on 2026-12-25 at 10:01 and run on a
-copy of the working tree taken at 10:01 (design digest 0b4af226fe, over ``cells``, ``array``,
-``rtl`` and ``benches``). The circuits were being changed
-during the day, so a later run can differ. The far-bit runs (split and carried reads) simulate the
-sense slice and the replica load extracted from layout by Magic (capacitance only), and every other
-block from its schematic. ``signoff`` reports their rows as met on the schematic. The March runs
-(whole top), ``delay_line``, ``replica_ratio`` and ``snm`` are on the schematic alone. Limits are the
-locked ones, and "plan" marks a requirement of the plan that is not a locked row.
+All figures come from one run of ``make crossings`` on a clean clone of the landed design (design
+digest 05647c1d50 over ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``), started on
+2026-12-25 at 23:15 and ended on 2026-12-26 at 00:38. A sign-off run of the same design shared the
+machine's eight cores, which slowed the runs but does not move their figures. The far-bit runs
+(split and carried reads) simulate the sense slice and the replica load extracted from layout by
+Magic, and every other block from its schematic. ``signoff`` reports their rows as met on the
+schematic, because the top still holds schematic blocks. The March runs (whole top),
+``delay_line``, ``replica_ratio`` and ``snm`` are on the schematic alone. Limits are the locked
+ones.
 
 .. list-table::
    :header-rows: 1
@@ -133,144 +135,167 @@ locked ones, and "plan" marks a requirement of the plan that is not a locked row
      - Limit
      - Met
      - Run
+   * - march
+     - ss_hot
+     - 320 of 320 bits; code 7; ready after 15 cycles; no wrong wordline
+     - 320 bits
+     - yes
+     - 23:15
+   * - march
+     - ff_hot_low_vdd
+     - 320 of 320 bits; code 7; 15 cycles; no wrong wordline
+     - 320 bits
+     - yes
+     - 23:15
+   * - march
+     - ff_cold
+     - 320 of 320 bits; code 5; 15 cycles; no wrong wordline
+     - 320 bits
+     - yes
+     - 23:15
+   * - march
+     - sf_cold_low_rc
+     - 320 of 320 bits; code 6; 15 cycles; no wrong wordline
+     - 320 bits
+     - yes
+     - 23:15
+   * - march
+     - fs_hot_high_rc
+     - 320 of 320 bits; code 8; 15 cycles; no wrong wordline
+     - 320 bits
+     - yes
+     - 23:38
    * - delay_line
      - ss_hot
-     - smallest step 21.6 ps; code 0 at 180 ps, code 15 at 543 ps
+     - smallest step 31.9 ps; code 0 at 218 ps, code 15 at 742 ps
      - at least 2 ps
      - yes
-     - 11:25
+     - 00:13
    * - delay_line
      - ss_hot_high_vdd
-     - smallest step 16.8 ps; 126 ps to 430 ps
+     - smallest step 26.4 ps; 155 ps to 608 ps
      - at least 2 ps
      - yes
-     - 11:25
+     - 00:13
    * - delay_line
      - ff_hot_low_vdd
-     - smallest step 14.3 ps; 114 ps to 366 ps
+     - smallest step 20.4 ps; 132 ps to 496 ps
      - at least 2 ps
      - yes
-     - 11:26
+     - 00:13
    * - delay_line
      - ff_cold
-     - smallest step 10.2 ps; 74 ps to 257 ps
+     - smallest step 15.6 ps; 88 ps to 364 ps
      - at least 2 ps
      - yes
-     - 11:26
+     - 00:13
    * - delay_line
      - sf_cold_low_rc
-     - smallest step 16.1 ps; 134 ps to 425 ps
+     - smallest step 23.0 ps; 156 ps to 574 ps
      - at least 2 ps
      - yes
-     - 11:26
+     - 00:13
    * - delay_line
      - fs_hot_high_rc
-     - smallest step 17.8 ps; 148 ps to 451 ps
+     - smallest step 25.7 ps; 175 ps to 610 ps
      - at least 2 ps
      - yes
-     - 11:27
+     - 00:13
    * - replica_ratio
      - sf_cold_low_rc
-     - load ratio 1.544; replica wordline 28.2 ps after the array's
+     - load ratio 1.577; replica wordline 28.2 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 11:27
+     - 00:14
    * - replica_ratio
      - fs_hot_high_rc
-     - load ratio 1.527; replica wordline 34.6 ps after the array's
+     - load ratio 1.550; replica wordline 34.6 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 11:27
+     - 00:14
    * - snm
      - sf_cold_low_rc
      - mean minus 3 sigma: svt 241.7 mV, lvtpg 229.1 mV, lvt 243.7 mV
      - at least 50 mV
      - yes
-     - 11:28
+     - 00:14
    * - snm
      - fs_hot_high_rc
      - mean minus 3 sigma: svt 306.1 mV, lvtpg 286.5 mV, lvt 321.6 mV
      - at least 50 mV
      - yes
-     - 11:28
+     - 00:14
    * - split
      - ss_cold
-     - least split 143.0 mV (sample 6); codes 10 to 14
+     - least split 200.8 mV (sample 3); codes 7 to 10
      - at least 100 mV
      - yes
-     - 10:01
+     - 23:40
    * - split
      - ss_hot
-     - least split 142.4 mV (sample 6); codes 10 to 15
+     - least split 199.9 mV (sample 3); codes 6 to 9
      - at least 100 mV
      - yes
-     - 10:30
-   * - split
-     - ss_hot
-     - codes spare above the highest calibrated code: 0 (sample 7 at 15)
-     - 2 (plan)
-     - no
-     - 10:30
+     - 23:45
    * - split
      - ss_hot_high_vdd
-     - least split 213.3 mV (sample 6); codes 10 to 14
+     - least split 254.6 mV (sample 3); codes 5 to 7
      - at least 100 mV
      - yes
-     - 10:48
+     - 23:45
    * - split
      - ff_hot_low_vdd
-     - least split 183.3 mV (sample 6); codes 11 to 14
+     - least split 216.4 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 11:28
+     - 00:14
    * - split
      - ff_cold
-     - least split 219.7 mV (sample 6); codes 10 to 12, 3 spare above and 9 below
-     - at least 100 mV; 2 spare (plan)
+     - least split 248.1 mV (sample 3); codes 5 to 7
+     - at least 100 mV
      - yes
-     - 11:44
+     - 00:14
    * - split
      - sf_cold_low_rc
-     - least split 152.4 mV (sample 4); codes 11 to 14
+     - least split 216.2 mV (sample 3); codes 5 to 9
      - at least 100 mV
      - yes
-     - 12:03
+     - 00:15
    * - split
      - fs_hot_high_rc
-     - least split 166.3 mV (sample 6); codes 11 to 15
+     - least split 196.6 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 12:25
+     - 00:16
    * - carried read
      - ss_cold to ss_cold
-     - least split 141.2 mV (sample 6); 16 of 16 bits right
+     - least split 212.7 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 10:21
+     - 00:00
    * - carried read
      - ss_hot to ss_cold
-     - least split 141.2 mV (sample 6); 16 of 16 bits right
+     - least split 169.6 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 11:03
+     - 00:04
    * - carried read
      - ss_hot_high_vdd to ss_cold
-     - least split 141.2 mV (sample 6); 16 of 16 bits right
+     - least split 131.6 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 11:10
+     - 00:05
    * - carried read
      - ss_cold to ss_hot
-     - least split 141.0 mV (sample 6); 16 of 16 bits right
+     - least split 227.5 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 11:17
-MARCH_ROWS
+     - 00:09
 
-No calibration failed at any crossing, and every split run read its two bits right in every sample.
-The run times are the start of each run on 2026-12-25. Each run's folder under
-``build/crossings/runs/`` is named after its bench and corner (``split.ss_hot``,
-``carry_ss_hot_to_ss_cold``).
+Every run ended with exit status 0, no calibration failed at any crossing, and every split run and
+carried read read its two bits right in every sample. The run column gives the start of each run.
+Each run's folder under ``build/crossings/runs/`` is named after its bench and corner
+(``split.ss_hot``, ``carry_ss_hot_to_ss_cold``).
 
 The carried splits by sample, in mV, with the code found at the calibration corner:
 
@@ -285,85 +310,89 @@ The carried splits by sample, in mV, with the code found at the calibration corn
      - ss_cold code
      - ss_cold to ss_hot
    * - 1
-     - 11
-     - 235.2
-     - 11
-     - 235.2
-     - 11
-     - 217.5
+     - 6
+     - 209.4
+     - 5
+     - 178.1
+     - 7
+     - 245.7
    * - 2
-     - 12
-     - 192.5
-     - 11
-     - 155.8
-     - 13
-     - 229.5
+     - 9
+     - 297.7
+     - 7
+     - 221.8
+     - 10
+     - 340.9
    * - 3
-     - 11
-     - 195.3
-     - 11
-     - 195.3
-     - 11
-     - 200.0
+     - 6
+     - 169.6
+     - 5
+     - 131.6
+     - 7
+     - 227.5
    * - 4
-     - 13
-     - 199.3
-     - 12
-     - 191.3
-     - 12
-     - 166.0
+     - 8
+     - 275.2
+     - 6
+     - 215.7
+     - 8
+     - 264.8
    * - 5
-     - 12
-     - 200.0
+     - 9
+     - 302.6
+     - 7
+     - 237.7
      - 10
-     - 150.6
-     - 13
-     - 211.8
+     - 324.3
    * - 6
-     - 10
-     - 141.2
-     - 10
-     - 141.2
-     - 10
-     - 141.0
+     - 6
+     - 248.0
+     - 5
+     - 210.3
+     - 7
+     - 279.1
    * - 7
-     - 15
-     - 213.2
-     - 14
-     - 192.0
-     - 14
-     - 199.4
+     - 9
+     - 296.7
+     - 6
+     - 204.4
+     - 9
+     - 316.9
    * - 8
-     - 14
-     - 213.2
-     - 14
-     - 213.2
-     - 13
-     - 201.7
+     - 7
+     - 241.2
+     - 5
+     - 162.2
+     - 8
+     - 276.3
 
-Failures and findings
----------------------
+Findings
+--------
 
-**No spare code at the top of the delay line.** The plan asks for two spare codes at each end at
-every corner and at ss, 1.62 V, 105 C. At ss_hot, sample 7 first fires at code 14 and calibrates to
-15, and fs_hot_high_rc does the same. No sample raised ``cal_fail``, but a slightly slower die would
-fire first at 15 and fail calibration. The bottom of the range is unused. No sample at any crossing
-fires below code 9, so nine codes are spare at the bottom. The cause is the offset of the line, not
-its span. Its code-0 delay is about nine steps shorter than any sample needs, while the 8 mismatch
-samples spread over five codes. More fixed delay in the stage, about four steps, would centre the
-codes without changing the step. The delay line was re-centred later, with larger loads and
-more fixed delay (see the note on the delay range over corners), and the crossings have not been
-run on that design (``crossing_runs`` in ``signoff/pending``).
+**The delay line now leaves spare codes at both ends.** The calibrated codes at the crossings lie
+between 5 and 11, so at least four codes are spare below the lowest and four above the highest, at
+every crossing and sample. An earlier run, before the delay line was re-centred (see the note on
+the delay range over corners), found codes 10 to 15 and no spare code at the top at ss_hot and
+fs_hot_high_rc.
 
-**A replica pulse at power-up.** 19 of the 56 calibrated split runs, at every crossing and at
-ss_cold, count six trials in place of five, and 5 of the 32 carried reads count one. The extra
-pulse of the replica wordline enable comes 2 ns to 6 ns after the supply starts, before the first
-clock edge. The control registers have no reset, so at power-up they can hold an access with the
-trial register high. The pulse ends long before reset is released, and calibration then runs its
-five trials as usual. The trial-code check (``trial_code_stable``) stayed at 0 in every run.
+**A hot calibration at high supply costs half the split when read cold.** Calibrated at ss,
+1.98 V, 105 C and read at ss, 1.62 V, -40 C, the least split is 131.6 mV (sample 3), against
+254.6 mV where it was calibrated. This is the largest drop of the carries and still 31.6 mV above
+the limit, well outside the method's 13 mV band. The code found at the hot, high-supply end is two to
+three steps below the one that ss_cold finds for the same sample, and each step is worth about
+35 mV of split at ss_cold.
 
-**Carried figures to about 16 mV.** See the check above. The smallest carried split, 141.0 mV, is
-25 mV clear of that band above the 100 mV limit.
+**A replica pulse at power-up.** 19 of the 56 calibrated split runs count six trials in place of
+five, and 5 of the 32 carried reads count one. The extra pulse of the replica wordline enable comes
+a few ns after the supply starts, before the first clock edge. The control registers have no reset,
+so at power-up they can hold an access with the trial register high. The pulse ends long before
+reset is released, and calibration then runs its five trials as usual. The trial-code check
+(``trial_code_stable``) stayed at 0 in every run.
+
+**Cycle recovery.** At ss_cold an access at code 12 or more leaves sense enable high past the next
+clock edge (see the note on cycle recovery at high codes). The highest code at any crossing is 11
+(ff_hot_low_vdd and fs_hot_high_rc), and every carried code read at ss_cold is 10 or less. Where
+code 12 starts to lose an access at the crossings has not been measured.
 
 What was not run
 ----------------

@@ -84,18 +84,33 @@ def specs(config):
     return found
 
 
+# Benches whose figures come from elsewhere than a netlist at one corner
+SOURCES = {
+    "model.access_error_pct": "model against the far-bit top",
+    "access": "far-bit top, slice and replica extracted",
+    "split": "far-bit top, slice and replica extracted",
+    "model": "model",
+    "fsm": "logic simulation",
+    "flow": "OpenROAD flow",
+}
+PLACES = {
+    "fsm": "logic, no process corner",
+    "flow": "slow and fast Liberty",
+}
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
+
+
 def source(figure, netlists):
     """Where a row's figure comes from, in the datasheet's words."""
     bench = figure.split(".")[0]
-    if bench == "model":
-        return "model"
-    if bench == "fsm":
-        return "logic simulation"
-    if bench == "flow":
-        return "OpenROAD flow"
+    if figure in SOURCES or bench in SOURCES:
+        return SOURCES.get(figure, SOURCES.get(bench))
     if not netlists:
         return "no value"
-    return " and ".join(sorted(netlists))
+    unknown = netlists - set(NETLISTS)
+    if unknown:
+        raise DatasheetError(f"netlist {', '.join(sorted(unknown))} of {figure} is not one the datasheet names")
+    return " and ".join(NETLISTS[netlist] for netlist in sorted(netlists))
 
 
 def rows_table(runs, label):
@@ -109,12 +124,13 @@ def rows_table(runs, label):
         by_about = {}
         for name, (about, figure) in named.items():
             netlists = {netlist for row, _, _, _, _, netlist in values if row == name}
-            by_about[about] = source(figure, netlists)
+            by_about[about] = (source(figure, netlists), PLACES.get(figure.split(".")[0]))
         for about, limit, worst, unit, where, status in read_table(pathlib.Path(folder) / "spec" / "table.md"):
             if about not in by_about:
                 raise DatasheetError(f"{folder}: row '{about}' is in no [[spec]] of {config}")
-            lines += [f"   * - {about}", f"     - {limit}", f"     - {worst}", f"     - {unit}", f"     - {where}",
-                      f"     - {by_about[about]}", f"     - {status}"]
+            found, place = by_about[about]
+            lines += [f"   * - {about}", f"     - {limit}", f"     - {worst}", f"     - {unit}", f"     - {place or where}",
+                      f"     - {found}", f"     - {status}"]
     return "\n".join(lines) + "\n"
 
 
@@ -143,13 +159,14 @@ def samples(values, row):
 
 
 def bench_figures(folder, bench, names, corners=CORNERS):
-    """{corner: {name: value}} from each corner's post log, or its run log without a post step."""
+    """{corner: {name: value}} from each corner's post log, else its deck's run log, else its command's log."""
     found = {}
     for corner in corners:
         run = pathlib.Path(folder) / "spec" / bench / corner
-        log = run / "post.log" if (run / "post.log").is_file() else run / "run.log"
-        if not log.is_file():
-            raise DatasheetError(f"{log}: missing")
+        logs = [run / name for name in ("post.log", "run.log", "command.log") if (run / name).is_file()]
+        if not logs:
+            raise DatasheetError(f"{run}: no post, run or command log")
+        log = logs[0]
         values = check_run.read_log(log)
         missing = [name for name in names if name not in values]
         if missing:
@@ -190,8 +207,8 @@ def plots(run, standby, label, out):
     def finish(figure, axes, name, what):
         axes.set_xticks(list(positions), CORNERS)
         axes.grid(axis="y", alpha=0.3)
-        figure.text(0.01, 0.01, f"{what}; {label}", fontsize=6)
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        figure.text(0.01, 0.01, f"{what}\n{label}", fontsize=6)
+        figure.tight_layout(rect=(0, 0.07, 1, 1))
         figure.savefig(out / name, dpi=90)
         pyplot.close(figure)
 
@@ -211,7 +228,7 @@ def plots(run, standby, label, out):
     for index, corner in enumerate(CORNERS):
         axes.plot([index] * len(split[corner]), split[corner], "o", ms=4, alpha=0.7, color="C0")
     axes.axhline(100, color="red", lw=1, label="limit 100 mV")
-    axes.set_ylabel("data-line split at sense enable (mV)")
+    axes.set_ylabel("split at sense enable (mV)")
     axes.set_ylim(0, None)
     axes.legend(fontsize=7)
     finish(figure, axes, "split_samples.png", "split of each mismatch sample, far cell")
@@ -222,9 +239,9 @@ def plots(run, standby, label, out):
     for offset, (flavour, name) in enumerate(zip(FLAVOURS, names)):
         axes.bar([p + 0.25 * (offset - 1) for p in positions], [leakage[c][name] for c in CORNERS], 0.25, label=flavour)
     axes.set_yscale("log")
-    axes.set_ylabel("cell leakage, wordline low (pA)")
+    axes.set_ylabel("cell leakage (pA)")
     axes.legend(fontsize=7)
-    finish(figure, axes, "leakage_flavours.png", "leakage of one cell a flavour, schematic cell runs of the model bench")
+    finish(figure, axes, "leakage_flavours.png", "leakage of one cell a flavour, wordline low, schematic cell runs of the model bench")
 
     energy = bench_figures(run, "model", ["energy_read_pj", "energy_write_pj"])
     figure, axes = pyplot.subplots(figsize=(5, 3))
@@ -242,8 +259,8 @@ def plots(run, standby, label, out):
     axes.axhspan(-0.5, 1.5, color="grey", alpha=0.2)
     axes.axhspan(13.5, 15.5, color="grey", alpha=0.2)
     axes.set_ylim(-0.5, 15.5)
-    axes.set_ylabel("calibrated delay code (spare ends grey)")
-    finish(figure, axes, "codes_by_corner.png", "calibrated code of each split sample, dot area by count")
+    axes.set_ylabel("calibrated code")
+    finish(figure, axes, "codes_by_corner.png", "calibrated code of each split sample, dot area by count, two spare codes at each end in grey")
 
     if standby:
         current = bench_figures(standby, "standby", ["total_ua"], ["tt", "ff_hot"])

@@ -1,0 +1,286 @@
+tsuru-buffer datasheet
+======================
+
+Tsuru-buffer is a 2 kbit single-port SRAM macro on SKY130 (sky130A). It stores 256 words of
+8 bits in 64 rows by 32 columns with a 4:1 column mux, and serves as the packet buffer of a
+low-power radio SoC that keeps its data between bursts. One access takes one cycle of a 100 MHz
+clock. Every cell has the same footprint, and the threshold of its NMOS devices is chosen by its
+distance along the wordline, so the array leaks 55.0 % less at ff, 1.98 V, 105 C than an
+all-lvt array with the same worst-case access. Sense enable is self-timed and calibrated at reset
+against a replica column.
+
+The figures below come from one release run on a clean clone (``signoff run --release`` of ``signoff/tsuru_core.toml`` and ``signoff/tsuru_buffer.toml`` on
+2026-12-25, both SIGNOFF PASS, with the standby bench run after it on the same clone). Each says whether it is
+from the schematic, from a run with the drawn core extracted, or from the real-number model.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - clock, at most 100 MHz; an access starts on its rising edge
+   * - rst_n
+     - in
+     - asynchronous reset, active low; its release starts a calibration
+   * - ce
+     - in
+     - chip enable, sampled on the rising edge
+   * - we
+     - in
+     - write enable, sampled on the rising edge
+   * - addr[7:0]
+     - in
+     - addr[7:2] row, addr[1:0] column select
+   * - din[7:0]
+     - in
+     - write data, sampled on the rising edge
+   * - dout[7:0]
+     - out
+     - read data, valid one access time after the edge and held until the next read
+   * - ready
+     - out
+     - high once calibration is done; accesses are ignored while it is low
+   * - cal_fail
+     - out
+     - high when the detector fired at code 0 or never; the code is then held at 15
+   * - trim[3:0]
+     - out
+     - the calibrated sense-enable code
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, and ground
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.62 V to 1.98 V
+   * - Junction temperature
+     - -40 C to 105 C
+   * - Clock
+     - up to 100 MHz, 50 % duty cycle
+   * - Load on each output
+     - 12 fF (a capture register's input and its wire), as simulated
+   * - Input edges
+     - 100 ps from kit buffers (sky130_fd_sc_hd__buf_2, clock buf_8), as simulated
+
+Sign-off covers five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V,
+105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C), with the kit's resistor and capacitor
+corners following the process. The crossings of supply and temperature outside those five were
+run once outside sign-off (crossing runs note), and every bench met its rows there.
+
+Timing
+------
+
+A read and a write each take one clock cycle. The address, data and write enable are captured on
+the rising edge, and dout changes one access time later. A write leaves dout as it was.
+
+::
+
+               ____      ____      ____      ____
+   clk    ____|    |____|    |____|    |____|    |_____
+   ce,we  X_1,1____X_1,0_____X_1,0_____X_0,x_____X______
+   addr   X_A______X_A_______X_B_______X_________X______
+   din    X_D______X_________X_________X_________X______
+           write A  read A    read B    idle
+   dout   _________________X_D_______X_mem[B]___________
+                        |<>|
+                        t_access
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Clock to dout, read (t_access), worst corner
+     - 4.64 ns (ss_cold)
+     - far-bit top, slice extracted
+   * - Clock to dout at tt
+     - 2.90 ns
+     - far-bit top, slice extracted
+   * - Cycle time
+     - 10 ns
+     - every macro bench
+   * - Reset release to ready
+     - 15 cycles at every corner
+     - schematic, March bench
+
+The benches change every input at the falling clock edge, 5 ns before and after the edge that
+captures it. Setup and hold times have not been characterised beyond that, so inputs must be
+stable from the falling edge before the capturing edge to the falling edge after it.
+
+Results
+-------
+
+Every row of both sign-off configurations, with its worst figure and where it was found, from the
+same release run. The source column says which netlist gave the figure. The far-bit top (access
+and split) holds the extracted sense slice and replica with a schematic decoder and wordline, and
+signoff's status calls it schematic because schematic blocks remain. "extracted layout" marks the
+drawn cells, slice and replica simulated alone.
+
+.. include:: datasheet_rows.rst
+
+.. image:: plots/access_by_corner.png
+
+.. image:: plots/split_samples.png
+
+Leakage
+-------
+
+The array's leakage at ff, 1.98 V, 105 C is 848 nA, against 1884 nA for the same array built
+of lvt cells alone, a saving of 55.0 %. Both figures weight one schematic cell of each flavour,
+written and then held with its wordline low, by the number of cells in the map. The leakage bench
+runs at ff_hot alone, and the model bench repeats the cell runs at every corner for the model's
+leakage parameters (plot below). At tt the array leaks 24.5 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Columns
+     - Flavour
+     - Cells
+   * - 0 to 5
+     - svt (nfet_01v8 throughout)
+     - 384
+   * - 6 to 24
+     - lvtpg (nfet_01v8_lvt pass gates, nfet_01v8 pull-downs)
+     - 1216
+   * - 25 to 31
+     - lvt (nfet_01v8_lvt pass gates and pull-downs)
+     - 448
+
+Every row has the same map, because the wordline delay sets the flavour and the bitline position
+moves the split far less. The map is ``array/flavour_map.txt``, chosen by ``scripts/hybrid_map.py``.
+
+.. image:: plots/leakage_flavours.png
+
+Standby current
+---------------
+
+With the clock stopped low, every input held low and rst_n low, the whole macro draws the
+currents below from vdd. The standby bench takes them from a transient on the whole top, averaged
+over 20 ns to 30 ns, and adds one schematic cell of each flavour and state for the 1,984 cells that
+the top holds only as loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole macro
+     - Cells outside the top
+     - Top (periphery and 64 cells)
+   * - tt, 1.8 V, 27 C
+     - 0.213 uA
+     - 0.024 uA
+     - 0.190 uA
+   * - ff_hot, 1.98 V, 105 C
+     - 26.3 uA
+     - 0.82 uA
+     - 25.5 uA
+
+At ff_hot the periphery, not the array, sets the standby current. It has not been split by block,
+and a low-leakage periphery or a power-gated one is not part of this design.
+
+Energy
+------
+
+The average power at 100 MHz with reads and writes alternating is 0.739 mW at tt (power bench,
+whole top, schematic), against 0.8 mW allowed. The model's energy an access, summed from its block
+runs at each corner, is below. At tt a read takes 6.84 pJ and a write 8.51 pJ, whose mean, 7.68 pJ
+a cycle, is within 4 % of the power bench's 7.39 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read (pJ)
+     - Write (pJ)
+   * - tt
+     - 6.84
+     - 8.51
+   * - ss_cold
+     - 5.26
+     - 6.85
+   * - ff_hot
+     - 8.52
+     - 10.62
+   * - sf_cold
+     - 5.21
+     - 6.30
+   * - fs_hot
+     - 5.67
+     - 7.32
+
+.. image:: plots/energy_by_corner.png
+
+Calibration
+-----------
+
+At the release of rst_n the calibration logic binary-searches the smallest delay code at which the
+replica detector fires, in five trials of two cycles each, adds one guard step and raises ready.
+The replica column is loaded to 1.5 to 1.6 times the array's sensed node, and its detector trips
+5.5 % below vdd, so the array's split at the calibrated code is well above the 100 mV that sensing
+needs.
+
+The calibrated codes of the split bench's eight mismatch samples (far-bit top, slice and replica
+extracted) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Least split over the samples
+   * - tt
+     - 4 to 7
+     - 234 mV
+   * - ss_cold
+     - 7 to 10
+     - 201 mV
+   * - ff_hot
+     - 6 to 8
+     - 271 mV
+   * - sf_cold
+     - 4 to 7
+     - 196 mV
+   * - fs_hot
+     - 8 to 12
+     - 202 mV
+
+Every corner and sample keeps at least two codes spare at each end of the 0 to 15 range, and no
+calibration failed. The logic raises ready 15 cycles after the release of rst_n at every corner.
+
+.. image:: plots/codes_by_corner.png
+
+Layout
+------
+
+The sense slice (column 31 with its 64 cells, precharge, one mux leg, data-line precharge, write
+driver and sense amplifier) is drawn by ``layout/core.py`` and passes Magic DRC, the kit's KLayout
+deck and netgen LVS.
+
+.. image:: slice_layout.png
+
+Known limits
+------------
+
+* At ss_cold an access at code 12 or more leaves sense enable high past the next clock edge, and
+  that edge starts no access. The calibrated codes at ss_cold are 7 to 10. Back-to-back accesses at
+  the calibrated code pass the March test at every corner.
+* Setup and hold times of the inputs have not been characterised (see Timing).
+* Retention at a reduced supply is not supported.
+* Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),
+  whose read access is within 1.01 % of the far-bit top at every corner.

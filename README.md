@@ -45,13 +45,13 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | March C- over eight addresses | 320 bits | 320 of 320 | every corner | met | A |
 | Calibration cycles (stretch) | at most 48 | 15 | every corner | met | A |
 | Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.739 mW | tt | met | A |
-| Model access error | at most 15 % | 0.85 % | ff_hot | met | C |
-| Read access of the model (own) | at most 6 ns | 4.60 ns | ss_cold | met | C |
+| Model access error | at most 15 % | 1.01 % | fs_hot | met | A |
+| Read access of the model (own) | at most 6 ns | 4.58 ns | ss_cold | met | A |
 | Calibration logic bench failures | 0 | 0 | logic | met | A |
 | Detector thresholds checked | at least 16 | 17 | logic | met | A |
-| Calibration logic setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.149 ns | slow | met | D |
-| Calibration logic hold slack | at least 0 ns | 0.116 ns | fast | met | D |
-| Calibration logic routing violations | 0 | 0 | | met | D |
+| Calibration logic setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.149 ns | slow | met | A |
+| Calibration logic hold slack | at least 0 ns | 0.116 ns | fast | met | A |
+| Calibration logic routing violations | 0 | 0 | | met | A |
 | Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | A |
 | The same, slice and replica extracted (own) | 1.5 to 1.6 | 1.551 to 1.581 | ff_hot, sf_cold | met | B |
 | Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | A |
@@ -71,19 +71,20 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the design as landed (55 minutes of wall time on 8 cores,
-  SIGNOFF OPEN with only the pending rows open), `signoff/tsuru_buffer.toml`. The far-bit top
-  (access and split) simulates column 31 and bit 7's periphery as the extracted slice and the
-  replica's cell array extracted, with the decoder and wordline schematic. The other benches are
-  schematic.
-- B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
-  replica.
-- C. `signoff sim signoff/tsuru_buffer.toml model`, one corner a run, on the design with the model
-  bench in. The transistor side is the far-bit top with the slice and replica extracted. Access
-  error at the five corners: 0.11 % (tt), 0.54 % (ss_cold), 0.85 % (ff_hot), 0.28 % (sf_cold),
-  0.68 % (fs_hot).
-- D. `make flow` (scripts/flow_bench.py) on the calibration logic, sky130hd, slow (ss, -40 C,
-  1.60 V) and fast (ff, 100 C, 1.95 V) Liberty.
+- A. `signoff run signoff/tsuru_buffer.toml --release` on a clean clone of the landed design,
+  SIGNOFF PASS (89 minutes of wall time on 8 cores, shared with the crossing runs, so its time says
+  nothing about CI's). The far-bit top (access and split) simulates column 31 and bit 7's periphery
+  as the extracted slice and the replica's cell array extracted, with the decoder and wordline
+  schematic. The model bench compares the model with that top at each corner (access error 0.45 %
+  at tt, 0.95 % at ss_cold, 0.37 % at ff_hot, 0.30 % at sf_cold, 1.01 % at fs_hot). The flow bench
+  routes the calibration logic on sky130hd and times it with the slow (ss, -40 C, 1.60 V) and fast
+  (ff, 100 C, 1.95 V) Liberty. The other benches are schematic.
+- B. `signoff run signoff/tsuru_core.toml --release` on the same clone, SIGNOFF PASS: the
+  extracted cells, slice and replica.
+
+The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source, the standby
+current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
+made by `scripts/datasheet.py` from the same runs (`make datasheet`).
 
 The calibrated code lies between 4 and 12 over the split samples of run A: 4 to 7 at tt and
 sf_cold, 7 to 10 at ss_cold, 6 to 8 at ff_hot and 8 to 12 at fs_hot, so two codes stay spare at
@@ -204,16 +205,20 @@ distribution manages refuses a user install, so pip is then asked again with
 
 ## Tools
 
-The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with NumPy and pytest, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs ngspice,
-Icarus Verilog and make with apt where they are missing. `signoff run` judges every row of
-`signoff/tsuru_buffer.toml` and its last line is the verdict. Only SIGNOFF PASS is signed off.
+The project needs ngspice (with d_cosim), Icarus Verilog, Magic, netgen, KLayout, Python 3 with
+NumPy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow scripts under
+`$FLOW_HOME` (the machine's own, in /opt/orfs/flow), and `signoff`, the sign-off command.
+`.ci/run` installs the programs with apt where they are missing. `make datasheet` also needs
+matplotlib, which it installs into the user's site when missing. `signoff run` judges every row of
+`signoff/tsuru_buffer.toml` and `signoff/tsuru_core.toml`, and its last line is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make pytest   # the pytest tests alone, in seconds
 make benches  # regenerate the macro-level testbenches, their vector tables and expect files
 make flow     # the calibration logic through the OpenROAD flow (sky130hd), then its slack and routing violations
+make datasheet RUN=build/signoff/tsuru_buffer CORE=build/signoff/tsuru_core  # after a signoff run: standby bench, rows table and plots
+make crossings  # each block's shortest bench at the crossings of supply and temperature, about 2 hours on 8 cores
 ```
 
 ## Repository
@@ -230,7 +235,7 @@ make flow     # the calibration logic through the OpenROAD flow (sky130hd), then
 | signoff | configuration, the specification's locked limits and the pending list |
 | tests | pytest tests of the scripts, with cases in tests/cases and planted faults in tests/faults |
 | layout | the gdstk script of the cell, the sense slice and the replica's cell array and periphery, and the merge of parallel devices |
-| doc | design review table, CPU-time table, crossing runs and notes on design failures |
+| doc | datasheet with its plots (generated by scripts/datasheet.py), design review table, CPU-time table, crossing runs and notes on design failures |
 
 Each macro-level bench reads its inputs (rst_n, ce, we, addr and din) from a vector table, one
 line for each time at which they change, with the operation written above it. The deck finds the
