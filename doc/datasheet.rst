@@ -9,9 +9,10 @@ distance along the wordline, so the array leaks 55.0 % less at ff, 1.98 V, 105 C
 all-lvt array with the same worst-case access. Sense enable is self-timed and calibrated at reset
 against a replica column.
 
-The figures below come from one release run on a clean clone (``signoff run --release`` of ``signoff/tsuru_core.toml`` and ``signoff/tsuru_buffer.toml`` on
-2026-12-25, both SIGNOFF PASS, with the standby bench run after it on the same clone). Each says whether it is
-from the schematic, from a run with the drawn core extracted, or from the real-number model.
+The figures below come from one release run on a clean clone (``signoff run --release`` of
+``signoff/tsuru_core.toml`` and ``signoff/tsuru_buffer.toml`` on 2026-12-25, both SIGNOFF PASS),
+and from the standby bench run after it on the same clone. Each says whether it is from the
+schematic, from a run with the drawn core extracted, or from the real-number model.
 
 Ports
 -----
@@ -25,10 +26,10 @@ Ports
      - Function
    * - clk
      - in
-     - clock, at most 100 MHz; an access starts on its rising edge
+     - clock of up to 100 MHz, whose rising edge starts an access
    * - rst_n
      - in
-     - asynchronous reset, active low; its release starts a calibration
+     - asynchronous reset, active low, whose release starts a calibration
    * - ce
      - in
      - chip enable, sampled on the rising edge
@@ -46,10 +47,10 @@ Ports
      - read data, valid one access time after the edge and held until the next read
    * - ready
      - out
-     - high once calibration is done; accesses are ignored while it is low
+     - high once calibration is done, and accesses are ignored while it is low
    * - cal_fail
      - out
-     - high when the detector fired at code 0 or never; the code is then held at 15
+     - high when the detector fired at code 0 or never, and the code is then held at 15
    * - trim[3:0]
      - out
      - the calibrated sense-enable code
@@ -162,8 +163,7 @@ leakage parameters (plot below). At tt the array leaks 24.5 nA.
      - lvt (nfet_01v8_lvt pass gates and pull-downs)
      - 448
 
-Every row has the same map, because the wordline delay sets the flavour and the bitline position
-moves the split far less. The map is ``array/flavour_map.txt``, chosen by ``scripts/hybrid_map.py``.
+Every row has the same map (``array/flavour_map.txt``, chosen by ``scripts/hybrid_map.py``).
 
 .. image:: plots/leakage_flavours.png
 

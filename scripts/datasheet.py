@@ -9,13 +9,13 @@ import sys
 import tomllib
 
 try:
-    from scripts import check_run
+    from scripts import check_run, crossings
 except ImportError:
     import check_run
+    import crossings
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 FLAVOURS = ["svt", "lvtpg", "lvt"]
-SAMPLES = 8
 
 
 class DatasheetError(Exception):
@@ -177,19 +177,10 @@ def bench_figures(folder, bench, names, corners=CORNERS):
 
 def sample_codes(folder, corners=CORNERS):
     """{corner: [calibrated code of sample 1, 2, ...]} from the split bench's post logs."""
-    found = {}
-    for corner in corners:
-        codes = []
-        for sample in range(1, SAMPLES + 1):
-            log = pathlib.Path(folder) / "spec" / "split" / f"{corner}_sample_{sample}" / "post.log"
-            if not log.is_file():
-                raise DatasheetError(f"{log}: missing")
-            values = check_run.read_log(log)
-            if "trim" not in values or values.get("cal_fail") != 0:
-                raise DatasheetError(f"{log}: no calibrated code")
-            codes.append(int(values["trim"]))
-        found[corner] = codes
-    return found
+    try:
+        return {corner: crossings.calibrated_codes(folder, corner) for corner in corners}
+    except crossings.CrossingError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # PLOTS
@@ -279,6 +270,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         runs = [("signoff/tsuru_buffer.toml", args.run), ("signoff/tsuru_core.toml", args.core)]
+        args.out.mkdir(parents=True, exist_ok=True)
         (args.out / "datasheet_rows.rst").write_text(rows_table(runs, args.label))
         if not args.no_plots:
             standby = plots(args.run, args.standby, args.label, args.out / "plots")

@@ -113,7 +113,7 @@ def test_codes_by_sample(tmp_path):
     for sample, code in enumerate([9, 10, 8, 11, 9, 12, 10, 7], 1):
         run = tmp_path / "spec" / "split" / f"tt_sample_{sample}"
         run.mkdir(parents=True)
-        (run / "post.log").write_text(f"cal_fail = {1 if code == 12 else 0}\ntrim = {code}\n")
+        (run / "post.log").write_text(f"cal_fail = 0\n{'' if code == 12 else f'trim = {code}'}\n")
     with pytest.raises(datasheet.DatasheetError, match="tt_sample_6"):
         datasheet.sample_codes(tmp_path, ["tt"])
     (tmp_path / "spec" / "split" / "tt_sample_6" / "post.log").write_text("cal_fail = 0\ntrim = 12\n")
