@@ -31,7 +31,9 @@ Cq7 dout7 0 12f
 
 * CELLS OUTSIDE THE TOP
 * One cell of each flavour in each state, written through its bitline and then left with its
-* wordline low, for the 1,984 cells that the whole top holds only as loads
+* wordline low, for the 1,984 cells that the whole top holds only as loads. Only their supply
+* current counts, because the top's lumped idle pass gates already leak from both bitlines, one
+* pass gate a cell more than the cells themselves.
 Vwl_leak wl_leak 0 PWL(0n 0 1.0n {vdd} 3.0n {vdd} 3.1n 0)
 Vsup_svt0 sup_svt0 0 PWL(0n 0 1.0n {vdd})
 Vbl_svt0 bl_svt0 0 PWL(0n 0 1.0n {vdd} 2.0n {vdd} 2.1n 0 3.5n 0 3.6n {vdd})
@@ -63,23 +65,34 @@ Xleak_lvt1 bl_lvt1 blb_lvt1 wl_leak sup_lvt1 0 bitcell_lvt
 .csparam rest_lvtpg=1177
 .csparam rest_lvt=433
 
+* WORDLINE DRIVERS OUTSIDE THE TOP
+* The top drives rows 0, 1, 32, 62 and 63 only. The other 59 drivers see their predecoder outputs
+* low in standby, as this one does.
+Vsup_driver sup_driver 0 PWL(0n 0 1.0n {vdd})
+Xleak_driver held held wl_driver sup_driver 0 wordline_driver
+.csparam rest_drivers=59
+
 .control
 set num_threads=1
 option abstol=1e-15
 tran 20p 30n
 let top = -i(vmacro)
 meas tran top_a avg top from=20n to=30n
-let cell_svt = -(i(vsup_svt0) + i(vbl_svt0) + i(vblb_svt0) + i(vsup_svt1) + i(vbl_svt1) + i(vblb_svt1)) / 2
-let cell_lvtpg = -(i(vsup_lvtpg0) + i(vbl_lvtpg0) + i(vblb_lvtpg0) + i(vsup_lvtpg1) + i(vbl_lvtpg1) + i(vblb_lvtpg1)) / 2
-let cell_lvt = -(i(vsup_lvt0) + i(vbl_lvt0) + i(vblb_lvt0) + i(vsup_lvt1) + i(vbl_lvt1) + i(vblb_lvt1)) / 2
+let cell_svt = -(i(vsup_svt0) + i(vsup_svt1)) / 2
+let cell_lvtpg = -(i(vsup_lvtpg0) + i(vsup_lvtpg1)) / 2
+let cell_lvt = -(i(vsup_lvt0) + i(vsup_lvt1)) / 2
+let driver = -i(vsup_driver)
 meas tran svt_a avg cell_svt from=20n to=30n
 meas tran lvtpg_a avg cell_lvtpg from=20n to=30n
 meas tran lvt_a avg cell_lvt from=20n to=30n
+meas tran driver_a avg driver from=20n to=30n
 let top_ua = 1e6 * top_a
 let cells_ua = 1e6 * (rest_svt * svt_a + rest_lvtpg * lvtpg_a + rest_lvt * lvt_a)
-let total_ua = top_ua + cells_ua
+let drivers_ua = 1e6 * rest_drivers * driver_a
+let total_ua = top_ua + cells_ua + drivers_ua
 echo "top_ua = $&top_ua"
 echo "cells_ua = $&cells_ua"
+echo "drivers_ua = $&drivers_ua"
 echo "total_ua = $&total_ua"
 .endc
 .end

@@ -45,6 +45,14 @@ def mos(name, drain, gate, source, body, model, width, fingers=1):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
+def idle_pass_gates(name, drain, model, count):
+    """count idle cells' pass gates on one bitline, as the cell's own device repeated with m. A wide
+    device of the same total width sits in another bin of the kit and leaks about 15 times more at
+    ff_hot."""
+    return (f"X{name} {drain} vss vss vss {model} w=0.42 l=0.15 "
+            f"ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m={count}")
+
+
 def gate_load(name, net, width_n, width_p, count):
     """Gate capacitance of count unsimulated inputs, as kit devices with shorted channels."""
     lines = []
@@ -157,7 +165,7 @@ class Top:
                         idle.setdefault(PASS_GATE[self.flavours[row][column]], []).append(row)
                 for number, (model, members) in enumerate(sorted(idle.items())):
                     # idle cells hold 0 on this side, the worst case for bitline leakage
-                    out.append(mos(f"I{side}{column}_{number}", previous, "vss", "vss", "vss", model, 0.42 * len(members), len(members)))
+                    out.append(idle_pass_gates(f"I{side}{column}_{number}", previous, model, len(members)))
             for row in rows:
                 wordline = f"wl{row}_{column}" if row in self.driven else "vss"
                 out.append(f"Xc{row}_{column} bl{column}_{row} blb{column}_{row} {wordline} vdd vss bitcell_{self.flavours[row][column]}")

@@ -256,7 +256,8 @@ the delay line, the control and the calibration logic (co-simulated through d_co
 | tsuru_far_bit | row 63 in columns 28 to 30, and column 31 with bit 7's periphery as the extracted sense slice; the replica's cell array extracted | row 63 | access, split |
 
 Every other cell position of a schematic column is a load. The idle cells of a column are lumped
-into one off pass gate of each flavour on each bitline, and a driven wordline carries the pass-gate
+into one off pass gate of each flavour on each bitline (the cell's own device repeated with m, so
+that it leaks as the cells do), and a driven wordline carries the pass-gate
 gates of the positions without a cell. Rows without a driver present only their input load to the
 predecoders. In the far-bit top column 31 is the extracted slice, so all of its 64 cells are
 simulated as drawn, while the decoder and the wordline stay schematic. signoff's tables label
