@@ -18,8 +18,8 @@ Xgb go_src vss vss vdd vdd go sky130_fd_sc_hd__buf_2
 * column 31 with its far cell at row 63, the open leg of bit 7 and its data line
 Xblw bl bl_far vss bl_segment pitches=64
 Xblbw blb blb_far vss bl_segment pitches=64
-XIBL bl_far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63
-XIBLB blb_far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63
+XIBL bl_far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63 mult=63
+XIBLB blb_far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63 mult=63
 Xcell bl_far blb_far vss vdd vss bitcell_lvt
 Xpc bl blb pre_n vdd precharge
 Xmx0 bl blb dl dlb vss vss vdd vss mux_leg
@@ -50,7 +50,7 @@ XawH pw_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xrw pw_r pw_rf vss replica_bitline_wire
 XrwH pw_r pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
 
-XAI pi_a vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63
+XAI pi_a vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m=63 mult=63
 Xai pi_a vdd vss vdd vss bitcell_lvt
 XaiH pi_a pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xri pi_r vss replica_idle_drains

@@ -41,9 +41,9 @@ Xw near far vss bl_segment pitches=64 lines={replica_copies}
 .subckt replica_idle_drains far vss
 * lvt pass-gate drains with the wordline low, 64 a bitline less the four replica cells
 * The cell's own device repeated with m, because one wide device falls in another bin and leaks
-* about 15 times more at ff_hot
+* about 15 times more at ff_hot. mult scales the kit's mismatch to as many independent cells.
 .param idle={64*replica_copies - 4}
-XIDLE far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m={idle}
+XIDLE far vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m={idle} mult={idle}
 .ends
 
 .subckt replica_precharge bl pre_n vdd

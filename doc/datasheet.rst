@@ -172,27 +172,33 @@ Standby current
 
 With the clock stopped low, every input held low and rst_n low, the whole macro draws the
 currents below from vdd. The standby bench takes them from a transient on the whole top, averaged
-over 20 ns to 30 ns, and adds one schematic cell of each flavour and state for the 1,984 cells that
-the top holds only as loads.
+over 20 ns to 30 ns. It adds the supply current of one schematic cell of each flavour and state
+for the 1,984 cells that the top holds only as loads (their bitline leakage is in the top's lumped
+pass gates), and one deselected wordline driver for the 59 rows that the top holds without one.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Whole macro
+     - Top (periphery, 64 cells, lumped pass gates)
+     - Wordline drivers outside the top
      - Cells outside the top
-     - Top (periphery and 64 cells)
    * - tt, 1.8 V, 27 C
-     - 0.213 uA
-     - 0.024 uA
-     - 0.190 uA
+     - 0.223 uA
+     - 0.175 uA
+     - 0.032 uA
+     - 0.015 uA
    * - ff_hot, 1.98 V, 105 C
-     - 26.3 uA
-     - 0.82 uA
-     - 25.5 uA
+     - 31.6 uA
+     - 14.8 uA
+     - 16.4 uA
+     - 0.45 uA
 
-At ff_hot the periphery, not the array, sets the standby current. It has not been split by block,
-and a low-leakage periphery or a power-gated one is not part of this design.
+At ff_hot the periphery sets the standby current. The 64 wordline drivers leak about 18 uA
+through their pull-ups and the two predecoders about 7 uA (split by block in the note on lumped
+pass gates). The macro has no
+low-leakage or power-gated periphery, and retention at a reduced supply is later work.
 
 Energy
 ------
@@ -278,8 +284,9 @@ Known limits
 ------------
 
 * At ss_cold an access at code 12 or more leaves sense enable high past the next clock edge, and
-  that edge starts no access. The calibrated codes at ss_cold are 7 to 10. Back-to-back accesses at
-  the calibrated code pass the March test at every corner.
+  that edge starts no access. One mismatch sample failed a read at code 11. The calibrated codes at
+  ss_cold are 7 to 10, so one code of margin remains. Back-to-back accesses at the calibrated code
+  pass the March test at every corner.
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),

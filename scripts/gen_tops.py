@@ -48,9 +48,9 @@ def mos(name, drain, gate, source, body, model, width, fingers=1):
 def idle_pass_gates(name, drain, model, count):
     """count idle cells' pass gates on one bitline, as the cell's own device repeated with m. A wide
     device of the same total width sits in another bin of the kit and leaks about 15 times more at
-    ff_hot."""
+    ff_hot. mult scales the kit's mismatch to the count, as for that many independent cells."""
     return (f"X{name} {drain} vss vss vss {model} w=0.42 l=0.15 "
-            f"ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m={count}")
+            f"ad=0.1218 as=0.0609 pd=1.42 ps=0.71 m={count} mult={count}")
 
 
 def gate_load(name, net, width_n, width_p, count):

@@ -36,3 +36,13 @@ the calibration logic does for every trial. A cure would release `act` from the 
 `sae_raw` through a shorter path than the four sense-enable delay gates, or let the timing wordline
 fall with `start` rather than `start_d` in reads. It is listed in the pending file as
 `cycle_recovery`.
+
+## A sample that failed at code 11
+
+A CI run of the split bench at ss_cold, with the replica's idle drains briefly drawing the mismatch
+of a single cell (see the note on lumped pass gates), calibrated sample 5 to code 11. That sample
+then read one of its two bits wrong, with one access counted as a wrong wordline, and a split of
+-355 mV. With its own mismatch draw the edge of cycle recovery can therefore lie at code 11, one
+above the highest code that the ss_cold samples calibrate to (10). The split bench's samples at
+the landed design calibrate to 7 to 10 at ss_cold, as before, so no sign-off row fails, but one
+code of margin is all that is left at ss_cold.

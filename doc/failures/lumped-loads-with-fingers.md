@@ -7,3 +7,6 @@ negative. The loads then conducted instead of loading.
 
 Every lump is now one wide device with nf=1. Its junction areas and perimeters are the sum of the
 fingers it stands for, so its capacitance is unchanged (scripts/gen_tops.py, function mos).
+
+The idle pass gates were later changed again, to the cell's own device repeated with m, because a
+wide device leaks as another bin (see the note on lumped pass gates that leaked as wide devices).

@@ -41,12 +41,32 @@ about 16 uA at ff_hot.
 
 - Each lump is now the cell's own device repeated with m (scripts/gen_tops.py, the replica
   column's idle drains and the replica ratio bench), so leakage and capacitance both stay in the
-  cell's bin. The replica load ratio moved from 1.533 to 1.576 to 1.539 to 1.576 over the five
+  cell's bin. The kit's mult parameter is set to the same count. Without it the kit draws the
+  mismatch of one 0.42 um device for the whole lump, and a first CI run with m alone moved
+  calibrated codes at ss_cold (sample 5 to code 11, see the note on cycle recovery at high codes).
+  With mult the eight ss_cold samples calibrate to the codes they found before the change. The replica load ratio moved from 1.533 to 1.576 to 1.539 to 1.576 over the five
   corners.
 - The standby bench adds one deselected wordline driver for the 59 rows without one, and counts the
   cells outside the top by their supply current alone, because the top's lumped pass gates already
   carry the bitline leakage.
 
-After the fix the standby bench gives 0.223 uA at tt and 31.6 uA at ff_hot. The wordline drivers
-(16.4 uA outside the top) and the predecoders then set the standby current at ff_hot. The
-periphery has no low-leakage or power-gated mode, which the specification leaves for later work.
+After the fix the standby bench gives 0.223 uA at tt and 31.6 uA at ff_hot. The same device
+listing, run again at ff_hot on the fixed deck (its top current came out 1.3 % above the bench's),
+splits the top's 15.0 uA as below.
+
+| Block | Leakage (uA) |
+|---|---|
+| low and high predecoders | 6.90 |
+| output latches and drivers (8 bits) | 2.79 |
+| wordline drivers in the top (5 rows) | 1.41 |
+| replica wordline | 1.07 |
+| lumped idle pass gates (64 bitlines) | 0.72 |
+| timing wordline, detector and delay line | 0.68 |
+| write drivers | 0.61 |
+| replica column, control and the top's 64 cells | 0.15 |
+
+With the 59 drivers outside the top (16.4 uA) the wordline drivers set the standby current at
+ff_hot. Each leaks 0.28 uA through its 3.0 um pfet_01v8 pull-up, which stands off while its
+wordline is low. An hvt pull-up or a longer channel would cut that at the cost of wordline rise
+time. The specification asks for no standby figure and leaves a retention mode for later work, so
+the drivers are unchanged.
