@@ -8,11 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # DEMO
 # The typical write-and-read bench on the whole macro, then what it wrote and read
 demo: build/fsm/cal_fsm.vvp
+	@echo "make demo: one ngspice run of the whole macro at tt, about ten minutes"
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/demo.py benches/function.expect build/signoff/tsuru_buffer.sim.function/spec/function/tt
 
 # TESTS
-test: pytest signoff
+test:
+	@echo "make test: pytest, then signoff run of every configuration, about 45 minutes on 8 cores"
+	$(MAKE) pytest signoff
 
 # pytest and NumPy go to the user's site when missing. A Python that its distribution manages
 # refuses even a user install, so pip is asked again with --break-system-packages.
@@ -98,4 +101,5 @@ datasheet:
 # 2 hours of wall time in four lanes of two cores. Its figures are in build/crossings/runs/summary.md.
 .PHONY: crossings
 crossings: build/fsm/cal_fsm.vvp gds
+	@echo "make crossings: about 7 CPU hours, about 90 minutes on 8 cores"
 	$(PYTHON) scripts/crossings.py run

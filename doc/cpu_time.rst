@@ -2,9 +2,10 @@ CPU time
 ========
 
 Every ngspice run uses one thread, so the wall time of a run is its CPU time when the machine is
-not oversubscribed. The figures below are from ``.ci/run`` on a clean clone of the design as
-landed, with an empty home directory on an 8-core machine that ran nothing else. Each run's time is
-taken from the times at which its deck and its log were written.
+not oversubscribed. The figures below are from ``.ci/run`` on a clean clone of the landed design
+(the lumped idle pass gates as the cell's device repeated with m), with an empty home directory on
+an 8-core machine that ran nothing else, on 2026-12-26. Each run's time is taken from the times at
+which its deck and its last file were written.
 
 .. list-table::
    :header-rows: 1
@@ -17,48 +18,61 @@ taken from the times at which its deck and its log were written.
    * - march
      - whole
      - 5
-     - 141
-     - 30.3 (ss_cold)
+     - 117
+     - 25.2 (sf_cold)
    * - split
      - far-bit, extracted slice
      - 40
-     - 124
-     - 3.5 (sf_cold)
-   * - access
-     - far-bit, extracted slice
+     - 92
+     - 2.6 (ss_cold)
+   * - model
+     - blocks, then the model and the far-bit top
      - 5
-     - 17
-     - 3.7 (sf_cold)
+     - 16
+     - 3.4 (sf_cold)
    * - reset
      - whole
      - 2
-     - 17
-     - 8.9 (ss_cold)
-   * - function
-     - whole
-     - 1
-     - 6.5
-     - 6.5
+     - 14.5
+     - 7.4 (ss_cold)
+   * - access
+     - far-bit, extracted slice
+     - 5
+     - 13
+     - 2.9 (ss_cold)
    * - power
      - whole
      - 1
-     - 6.5
-     - 6.5
+     - 5.2
+     - 5.2
+   * - function
+     - whole
+     - 1
+     - 5.1
+     - 5.1
+   * - flow
+     - calibration logic, OpenROAD
+     - 1
+     - 1.8 of wall time
+     - 1.8
    * - snm, leakage, replica_ratio, delay_line, timing_wordline, fsm
      - blocks
      - 167
      - about 4
-     - 0.3
+     - 0.2
 
-The whole ``.ci/run`` took 54 min 49 s of wall time and 325 CPU minutes. Of that, signoff's spec
-check of ``signoff/tsuru_buffer.toml`` took 2891 s, its fault run (the function bench again, with
-the planted fault) 323 s, and ``signoff/tsuru_core.toml`` (DRC, LVS, extraction and the drawn rows)
-about 75 s. A second ``.ci/run`` of the same circuits on a clean clone gave the same figures in
-62 min 54 s and 376 CPU minutes (March at sf_cold 34.5 minutes), so the machine's speed moves a
-whole run by about 15 %. The spec check starts the access and split runs first, so the five March runs start
-about 17 minutes in, and the March run at ss_cold then sets the end of the check. Both the whole run
-(45 minutes asked for) and the longest run (30 minutes asked for) are over their budgets, and the
-item stays open.
+The whole ``.ci/run`` took 44 min 30 s of wall time and 283 CPU minutes, against 45 minutes asked
+for, and its longest run, March at sf_cold, 25.2 minutes against 30. Of the wall time, signoff's
+spec check of ``signoff/tsuru_buffer.toml`` took 2316 s, its fault runs (the function bench, the
+model bench and the logic bench again, each with its planted fault) 283 s, and
+``signoff/tsuru_core.toml`` (DRC, LVS, extraction and the drawn rows) about a minute. Both
+configurations gave SIGNOFF PASS.
+
+The margin is thin. Two earlier ``.ci/run`` runs of the design before the model and the flow came
+in took 55 and 63 minutes on the same kind of machine, with March at 30.3 and 34.5 minutes and a
+split run at about 3.5 minutes, against 25.2 and 2.6 here, so the machine's speed alone moves a
+whole run by 15 % or more. The spec check starts the access and split runs first, in the order of
+the locked rows, so the five March runs start about 13 minutes in and set the end of the check.
 
 What was cut
 ------------
@@ -132,4 +146,5 @@ simulated, idle or not, and the split bench spends 185 of its 231 ns in reset an
 What is left
 ------------
 
-The open item stands in ``signoff/pending`` as ``cpu_budget``.
+Nothing is open for CPU time. A slower machine can still take ``.ci/run`` past 45 minutes, because
+March alone is about 25 minutes and cannot start before the split runs have taken their cores.

@@ -9,10 +9,12 @@ distance along the wordline, so the array leaks 55.0 % less at ff, 1.98 V, 105 C
 all-lvt array with the same worst-case access. Sense enable is self-timed and calibrated at reset
 against a replica column.
 
-The figures below come from one release run on a clean clone (``signoff run --release`` of
-``signoff/tsuru_core.toml`` and ``signoff/tsuru_buffer.toml`` on 2026-12-25, both SIGNOFF PASS),
-and from the standby bench run after it on the same clone. Each says whether it is from the
-schematic, from a run with the drawn core extracted, or from the real-number model.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-26, in
+which ``signoff/tsuru_buffer.toml`` and ``signoff/tsuru_core.toml`` both gave SIGNOFF PASS, and from
+the standby bench run after it on the same clone. ``signoff run --release`` passed on both
+configurations one change earlier, before the idle pass gates of the tops were modelled as the
+cell's device repeated. Each figure says whether it is from the schematic, from a run with the
+drawn core extracted, or from the real-number model.
 
 Ports
 -----
@@ -107,7 +109,7 @@ the rising edge, and dout changes one access time later. A write leaves dout as 
      - Value
      - Source
    * - Clock to dout, read (t_access), worst corner
-     - 4.64 ns (ss_cold)
+     - 4.65 ns (ss_cold)
      - far-bit top, slice extracted
    * - Clock to dout at tt
      - 2.90 ns
@@ -127,7 +129,7 @@ Results
 -------
 
 Every row of both sign-off configurations, with its worst figure and where it was found, from the
-same release run. The source column says which netlist gave the figure. The far-bit top (access
+same run. The source column says which netlist gave the figure. The far-bit top (access
 and split) holds the extracted sense slice and replica with a schematic decoder and wordline, and
 signoff's status calls it schematic because schematic blocks remain. "extracted layout" marks the
 drawn cells, slice and replica simulated alone.
@@ -203,10 +205,10 @@ low-leakage or power-gated periphery, and retention at a reduced supply is later
 Energy
 ------
 
-The average power at 100 MHz with reads and writes alternating is 0.739 mW at tt (power bench,
+The average power at 100 MHz with reads and writes alternating is 0.737 mW at tt (power bench,
 whole top, schematic), against 0.8 mW allowed. The model's energy an access, summed from its block
 runs at each corner, is below. At tt a read takes 6.84 pJ and a write 8.51 pJ, whose mean, 7.68 pJ
-a cycle, is within 4 % of the power bench's 7.39 pJ.
+a cycle, is 4 % above the power bench's 7.37 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -255,16 +257,16 @@ extracted) are:
      - 234 mV
    * - ss_cold
      - 7 to 10
-     - 201 mV
+     - 211 mV
    * - ff_hot
      - 6 to 8
      - 271 mV
    * - sf_cold
      - 4 to 7
-     - 196 mV
+     - 197 mV
    * - fs_hot
      - 8 to 12
-     - 202 mV
+     - 195 mV
 
 Every corner and sample keeps at least two codes spare at each end of the 0 to 15 range, and no
 calibration failed. The logic raises ready 15 cycles after the release of rst_n at every corner.
@@ -290,4 +292,4 @@ Known limits
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),
-  whose read access is within 1.01 % of the far-bit top at every corner.
+  whose read access is within 0.99 % of the far-bit top at every corner.

@@ -34,9 +34,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| Read access, clock to dout, farthest cell | at most 6 ns | 4.64 ns | ss_cold | met | A |
+| Read access, clock to dout, farthest cell | at most 6 ns | 4.65 ns | ss_cold | met | A |
 | Read access at typical (stretch) | at most 3 ns | 2.90 ns | tt | met | A |
-| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 196 mV | sf_cold, sample 3 | met | A |
+| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 195 mV | fs_hot, sample 3 | met | A |
 | Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV (235 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvtpg cell | at least 50 mV | 213 mV (221 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvt cell | at least 50 mV | 213 mV (213 mV extracted) | ff_hot | met | A, B |
@@ -44,15 +44,15 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
 | March C- over eight addresses | 320 bits | 320 of 320 | every corner | met | A |
 | Calibration cycles (stretch) | at most 48 | 15 | every corner | met | A |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.739 mW | tt | met | A |
-| Model access error | at most 15 % | 1.01 % | fs_hot | met | A |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.737 mW | tt | met | A |
+| Model access error | at most 15 % | 0.99 % | fs_hot | met | A |
 | Read access of the model (own) | at most 6 ns | 4.58 ns | ss_cold | met | A |
 | Calibration logic bench failures | 0 | 0 | logic | met | A |
 | Detector thresholds checked | at least 16 | 17 | logic | met | A |
 | Calibration logic setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.149 ns | slow | met | A |
 | Calibration logic hold slack | at least 0 ns | 0.116 ns | fast | met | A |
 | Calibration logic routing violations | 0 | 0 | | met | A |
-| Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.533 to 1.575 | ff_hot, sf_cold | met | A |
+| Replica to array sensed-node capacitance (own) | 1.5 to 1.6 | 1.539 to 1.576 | ff_hot, sf_cold | met | A |
 | The same, slice and replica extracted (own) | 1.5 to 1.6 | 1.551 to 1.581 | ff_hot, sf_cold | met | B |
 | Replica wordline after the farthest array wordline (own) | at least 0 ps | 21.7 ps | ff_hot | met | A |
 | Smallest delay-line step (own) | at least 2 ps | 18.5 ps | ff_hot | met | A |
@@ -71,16 +71,21 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 The runs:
 
-- A. `signoff run signoff/tsuru_buffer.toml --release` on a clean clone of the landed design,
-  SIGNOFF PASS (89 minutes of wall time on 8 cores, shared with the crossing runs, so its time says
-  nothing about CI's). The far-bit top (access and split) simulates column 31 and bit 7's periphery
-  as the extracted slice and the replica's cell array extracted, with the decoder and wordline
-  schematic. The model bench compares the model with that top at each corner (access error 0.45 %
-  at tt, 0.95 % at ss_cold, 0.37 % at ff_hot, 0.30 % at sf_cold, 1.01 % at fs_hot). The flow bench
-  routes the calibration logic on sky130hd and times it with the slow (ss, -40 C, 1.60 V) and fast
-  (ff, 100 C, 1.95 V) Liberty. The other benches are schematic.
-- B. `signoff run signoff/tsuru_core.toml --release` on the same clone, SIGNOFF PASS: the
-  extracted cells, slice and replica.
+- A. `.ci/run` on a clean clone of the landed design on 2026-12-26, SIGNOFF PASS (44 min 30 s of
+  wall time on 8 cores, doc/cpu_time.rst), `signoff/tsuru_buffer.toml`. The far-bit top (access
+  and split) simulates column 31 and bit 7's periphery as the extracted slice and the replica's
+  cell array extracted, with the decoder and wordline schematic. The model bench compares the
+  model with that top at each corner (access error 0.38 % at tt, 0.45 % at ss_cold, 0.37 % at
+  ff_hot, 0.24 % at sf_cold, 0.99 % at fs_hot). The flow bench routes the calibration logic on
+  sky130hd and times it with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty.
+  The other benches are schematic.
+- B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
+  replica.
+
+`signoff run --release` passed on both configurations on 2026-12-25, one change earlier, before
+the idle pass gates of the tops were modelled as the cell's device repeated (see the note on lumped
+pass gates). Its least split a corner differed from the run above by at most 11 mV and its access
+by at most 10 ps.
 
 The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source, the standby
 current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
@@ -184,8 +189,9 @@ signed off on netlists in which the parallel devices are merged (`layout/merge.p
 
 Two commands set up and check a fresh machine, from the repository's root. `make demo` takes about
 ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
-`make test` takes about an hour on eight cores, nearly all of it in `signoff run` (55 minutes of
-wall time for `.ci/run` on a clean clone of the design as landed).
+`make test` takes about 45 minutes on eight cores, nearly all of it in `signoff run` (44 min 30 s
+of wall time for `.ci/run` on a clean clone of the design as landed, and up to an hour on a slower
+machine).
 
 ```
 make demo     # calibrate, write and read back at tt on the whole macro, then print every access
