@@ -97,9 +97,9 @@ datasheet:
 
 # CROSSINGS
 # The shortest bench of each block once at the crossings of supply and temperature, and codes
-# carried from one end of the range to the other, outside CI. It takes about 7 CPU hours: about
-# 2 hours of wall time in four lanes of two cores. Its figures are in build/crossings/runs/summary.md.
+# carried from one end of the range to the other, outside CI. It takes about 5 CPU hours: about
+# an hour of wall time in four lanes of two cores. Its figures are in build/crossings/runs/summary.md.
 .PHONY: crossings
 crossings: build/fsm/cal_fsm.vvp gds
-	@echo "make crossings: about 7 CPU hours, about 90 minutes on 8 cores"
+	@echo "make crossings: about 5 CPU hours, about an hour on 8 cores"
 	$(PYTHON) scripts/crossings.py run

@@ -107,18 +107,18 @@ supply and temperature. All carries are at ss, the corner with the least split. 
 105 C, 1.62 V.
 
 The method was checked by carrying the ss_cold code back to ss_cold. A sample's carried split
-differed from its calibrated split by 1.7 mV to 12.8 mV (11.9 mV for the worst sample, 212.7 mV
-against 200.8 mV). We did not find the cause of the larger differences. Runs of one deck are
+differed from its calibrated split by 0.3 mV to 11.5 mV (6.6 mV for the worst sample, 204.7 mV
+against 211.3 mV). We did not find the cause of the larger differences. Runs of one deck are
 repeatable, and the held code reached the delay line in every sample. The carried figures below are
-therefore good to about 13 mV.
+therefore good to about 12 mV.
 
 Results
 -------
 
 All figures come from one run of ``make crossings`` on a clean clone of the landed design (design
-digest 05647c1d50 over ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``), started on
-2026-12-25 at 23:15 and ended on 2026-12-26 at 00:38. A sign-off run of the same design shared the
-machine's eight cores, which slowed the runs but does not move their figures. The far-bit runs
+digest 60df6dca01 over ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``), started on
+2026-12-26 at 02:18 and ended at 03:09, 50 minutes of wall time on eight cores with nothing else
+running but a one-minute standby run at its start. The far-bit runs
 (split and carried reads) simulate the sense slice and the replica load extracted from layout by
 Magic, and every other block from its schematic. ``signoff`` reports their rows as met on the
 schematic, because the top still holds schematic blocks. The March runs (whole top),
@@ -137,160 +137,160 @@ ones.
      - Run
    * - march
      - ss_hot
-     - 320 of 320 bits; code 7; ready after 15 cycles; no wrong wordline
+     - 320 of 320 bits; code 7; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 23:15
+     - 02:18
    * - march
      - ff_hot_low_vdd
-     - 320 of 320 bits; code 7; 15 cycles; no wrong wordline
+     - 320 of 320 bits; code 7; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 23:15
+     - 02:18
    * - march
      - ff_cold
-     - 320 of 320 bits; code 5; 15 cycles; no wrong wordline
+     - 320 of 320 bits; code 5; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 23:15
+     - 02:18
    * - march
      - sf_cold_low_rc
-     - 320 of 320 bits; code 6; 15 cycles; no wrong wordline
+     - 320 of 320 bits; code 6; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 23:15
+     - 02:18
    * - march
      - fs_hot_high_rc
-     - 320 of 320 bits; code 8; 15 cycles; no wrong wordline
+     - 320 of 320 bits; code 8; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 23:38
+     - 02:38
    * - delay_line
      - ss_hot
      - smallest step 31.9 ps; code 0 at 218 ps, code 15 at 742 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:55
    * - delay_line
      - ss_hot_high_vdd
-     - smallest step 26.4 ps; 155 ps to 608 ps
+     - smallest step 26.4 ps; code 0 at 155 ps, code 15 at 608 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:55
    * - delay_line
      - ff_hot_low_vdd
-     - smallest step 20.4 ps; 132 ps to 496 ps
+     - smallest step 20.4 ps; code 0 at 132 ps, code 15 at 496 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:55
    * - delay_line
      - ff_cold
-     - smallest step 15.6 ps; 88 ps to 364 ps
+     - smallest step 15.6 ps; code 0 at 88 ps, code 15 at 364 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:55
    * - delay_line
      - sf_cold_low_rc
-     - smallest step 23.0 ps; 156 ps to 574 ps
+     - smallest step 23.0 ps; code 0 at 156 ps, code 15 at 574 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:56
    * - delay_line
      - fs_hot_high_rc
-     - smallest step 25.7 ps; 175 ps to 610 ps
+     - smallest step 25.7 ps; code 0 at 175 ps, code 15 at 610 ps
      - at least 2 ps
      - yes
-     - 00:13
+     - 02:56
    * - replica_ratio
      - sf_cold_low_rc
-     - load ratio 1.577; replica wordline 28.2 ps after the array's
+     - load ratio 1.578; replica wordline 28.2 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 00:14
+     - 02:56
    * - replica_ratio
      - fs_hot_high_rc
-     - load ratio 1.550; replica wordline 34.6 ps after the array's
+     - load ratio 1.551; replica wordline 34.6 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 00:14
+     - 02:56
    * - snm
      - sf_cold_low_rc
      - mean minus 3 sigma: svt 241.7 mV, lvtpg 229.1 mV, lvt 243.7 mV
      - at least 50 mV
      - yes
-     - 00:14
+     - 02:56
    * - snm
      - fs_hot_high_rc
-     - mean minus 3 sigma: svt 306.1 mV, lvtpg 286.5 mV, lvt 321.6 mV
+     - mean minus 3 sigma: svt 306.1 mV, lvtpg 286.4 mV, lvt 321.6 mV
      - at least 50 mV
      - yes
-     - 00:14
+     - 02:56
    * - split
      - ss_cold
-     - least split 200.8 mV (sample 3); codes 7 to 10
+     - least split 211.3 mV (sample 3); codes 7 to 10
      - at least 100 mV
      - yes
-     - 23:40
+     - 02:40
    * - split
      - ss_hot
-     - least split 199.9 mV (sample 3); codes 6 to 9
+     - least split 200.8 mV (sample 3); codes 6 to 9
      - at least 100 mV
      - yes
-     - 23:45
+     - 02:42
    * - split
      - ss_hot_high_vdd
-     - least split 254.6 mV (sample 3); codes 5 to 7
+     - least split 252.8 mV (sample 3); codes 5 to 7
      - at least 100 mV
      - yes
-     - 23:45
+     - 02:43
    * - split
      - ff_hot_low_vdd
-     - least split 216.4 mV (sample 3); codes 7 to 11
+     - least split 217.4 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 00:14
+     - 02:56
    * - split
      - ff_cold
      - least split 248.1 mV (sample 3); codes 5 to 7
      - at least 100 mV
      - yes
-     - 00:14
+     - 02:57
    * - split
      - sf_cold_low_rc
-     - least split 216.2 mV (sample 3); codes 5 to 9
+     - least split 217.7 mV (sample 3); codes 5 to 9
      - at least 100 mV
      - yes
-     - 00:15
+     - 02:57
    * - split
      - fs_hot_high_rc
      - least split 196.6 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 00:16
+     - 02:59
    * - carried read
      - ss_cold to ss_cold
-     - least split 212.7 mV (sample 3); 16 of 16 bits right
+     - least split 204.7 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 00:00
+     - 02:49
    * - carried read
      - ss_hot to ss_cold
-     - least split 169.6 mV (sample 3); 16 of 16 bits right
+     - least split 177.0 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 00:04
+     - 02:51
    * - carried read
      - ss_hot_high_vdd to ss_cold
-     - least split 131.6 mV (sample 3); 16 of 16 bits right
+     - least split 134.8 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 00:05
+     - 02:52
    * - carried read
      - ss_cold to ss_hot
-     - least split 227.5 mV (sample 3); 16 of 16 bits right
+     - least split 227.1 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 00:09
+     - 02:53
 
 Every run ended with exit status 0, no calibration failed at any crossing, and every split run and
 carried read read its two bits right in every sample. The run column gives the start of each run.
@@ -311,60 +311,60 @@ The carried splits by sample, in mV, with the code found at the calibration corn
      - ss_cold to ss_hot
    * - 1
      - 6
-     - 209.4
+     - 211.8
      - 5
-     - 178.1
+     - 181.2
      - 7
-     - 245.7
+     - 237.8
    * - 2
      - 9
-     - 297.7
+     - 293.2
      - 7
-     - 221.8
+     - 229.7
      - 10
-     - 340.9
+     - 339.2
    * - 3
      - 6
-     - 169.6
+     - 177.0
      - 5
-     - 131.6
+     - 134.8
      - 7
-     - 227.5
+     - 227.1
    * - 4
      - 8
-     - 275.2
+     - 270.2
      - 6
-     - 215.7
+     - 199.5
      - 8
-     - 264.8
+     - 264.7
    * - 5
      - 9
-     - 302.6
+     - 296.2
      - 7
-     - 237.7
+     - 238.0
      - 10
-     - 324.3
+     - 324.2
    * - 6
      - 6
-     - 248.0
+     - 247.9
      - 5
-     - 210.3
+     - 207.9
      - 7
-     - 279.1
+     - 277.4
    * - 7
      - 9
-     - 296.7
+     - 308.7
      - 6
-     - 204.4
+     - 200.9
      - 9
-     - 316.9
+     - 322.6
    * - 8
      - 7
-     - 241.2
+     - 242.2
      - 5
-     - 162.2
+     - 164.1
      - 8
-     - 276.3
+     - 274.5
 
 Findings
 --------
@@ -376,9 +376,9 @@ the delay range over corners), found codes 10 to 15 and no spare code at the top
 fs_hot_high_rc.
 
 **A hot calibration at high supply costs half the split when read cold.** Calibrated at ss,
-1.98 V, 105 C and read at ss, 1.62 V, -40 C, the least split is 131.6 mV (sample 3), against
-254.6 mV where it was calibrated. This is the largest drop of the carries and still 31.6 mV above
-the limit, well outside the method's 13 mV band. The code found at the hot, high-supply end is two to
+1.98 V, 105 C and read at ss, 1.62 V, -40 C, the least split is 134.8 mV (sample 3), against
+252.8 mV where it was calibrated. This is the largest drop of the carries and still 34.8 mV above
+the limit, well outside the method's 12 mV band. The code found at the hot, high-supply end is two to
 three steps below the one that ss_cold finds for the same sample, and each step is worth about
 35 mV of split at ss_cold.
 
@@ -391,8 +391,9 @@ reset is released, and calibration then runs its five trials as usual. The trial
 
 **Cycle recovery.** At ss_cold an access at code 12 or more leaves sense enable high past the next
 clock edge (see the note on cycle recovery at high codes). The highest code at any crossing is 11
-(ff_hot_low_vdd and fs_hot_high_rc), and every carried code read at ss_cold is 10 or less. Where
-code 12 starts to lose an access at the crossings has not been measured.
+(ff_hot_low_vdd and fs_hot_high_rc), and every carried code read at ss_cold is 10 or less. At
+ss_cold one mismatch sample has already lost a read at code 11 (same note). Where the edge lies at
+the crossings has not been measured.
 
 What was not run
 ----------------

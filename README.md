@@ -224,7 +224,7 @@ make pytest   # the pytest tests alone, in seconds
 make benches  # regenerate the macro-level testbenches, their vector tables and expect files
 make flow     # the calibration logic through the OpenROAD flow (sky130hd), then its slack and routing violations
 make datasheet RUN=build/signoff/tsuru_buffer CORE=build/signoff/tsuru_core  # after a signoff run: standby bench, rows table and plots
-make crossings  # each block's shortest bench at the crossings of supply and temperature, about 2 hours on 8 cores
+make crossings  # each block's shortest bench at the crossings of supply and temperature, about an hour on 8 cores
 ```
 
 ## Repository
