@@ -52,16 +52,16 @@ First round
      - high
      - The delay line is a single stage starved by lvt stacks like the far cell's read stack, with
        binary-weighted switched loads. Pulsing ``rst_n`` recalibrates and keeps the data.
-     - Crossing runs (calibrate at one end, read at the other) are not built yet
-       (``crossing_runs``).
+     - Crossing runs (``make crossings``, ``doc/crossings.rst``) calibrate at ss_cold and read at
+       ss_hot: least split 227.1 mV over eight samples.
    * - 5
      - Logic speeds up hot at ss while the lvt cell slows, so the needed code saturates at 15 with
        no guard step at ss, 1.62 V, 105 C.
      - medium
      - The tracking delay line of finding 4. Two spare codes are required at ss, 1.62 V, 105 C and
        at ff, 1.98 V, -40 C.
-     - Crossing runs of ``delay_line``, split and March at those two points are not built yet
-       (``crossing_runs``).
+     - Crossing runs of ``delay_line``, split and March at ss_hot and ff_cold: calibrated codes 5 to
+       9 there, at least four spare at each end.
    * - 6
      - The replica path skipped the gated predecoder stage and its load counted the bitline only,
        so the real load ratio was about 1.2.
@@ -91,8 +91,8 @@ First round
      - Whole-macro top with five driven rows and the others reduced to decoder load. Access and
        split on a far-bit top. Cells that no bench accesses are lumped loads, and each bit's data
        register sits in the top beside its write driver, so the far-bit top carries one.
-     - CPU-time table in ``doc/cpu_time.rst`` from a whole ``signoff run``. The total is still
-       over the budget (``cpu_budget``).
+     - CPU-time table in ``doc/cpu_time.rst`` from a whole ``.ci/run``: 44 min 30 s of wall time
+       on eight cores, against 45.
 
 Second round
 ------------
@@ -115,8 +115,8 @@ Second round
      - A timing wordline leaves at once and starts the delay line, while the array and replica
        wordlines wait for a copy of the sense-enable buffers and read gate. The starved stage then
        times the bitline alone.
-     - Crossing runs that calibrate at 105 C (1.62 V and 1.98 V) and read at -40 C, 1.62 V are
-       not built yet (``crossing_runs``).
+     - Crossing runs that calibrate at 105 C (1.62 V and 1.98 V) and read at -40 C, 1.62 V: least
+       split 177.0 mV and 134.8 mV over eight samples.
    * - 11
      - An lvtpg cell needs an implant edge between pass gate and pull-down, 0.18 um from each gate.
        A compact all-lvt cell can pass every check and still be unable to become lvtpg by implant
