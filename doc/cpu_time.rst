@@ -146,5 +146,7 @@ simulated, idle or not, and the split bench spends 185 of its 231 ns in reset an
 What is left
 ------------
 
-Nothing is open for CPU time. A slower machine can still take ``.ci/run`` past 45 minutes, because
-March alone is about 25 minutes and cannot start before the split runs have taken their cores.
+A second ``.ci/run`` on a clean clone of the same design, with only the Makefile's time notices
+and document text changed, took 46 min 23 s, over the 45 minutes. The item stays open in
+``signoff/pending`` as ``cpu_budget``. March alone is about 25 minutes and cannot start before the
+split runs have taken their cores.

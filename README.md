@@ -190,8 +190,8 @@ signed off on netlists in which the parallel devices are merged (`layout/merge.p
 Two commands set up and check a fresh machine, from the repository's root. `make demo` takes about
 ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
 `make test` takes about 45 minutes on eight cores, nearly all of it in `signoff run` (44 min 30 s
-of wall time for `.ci/run` on a clean clone of the design as landed, and up to an hour on a slower
-machine).
+and 46 min 23 s of wall time for two runs of `.ci/run` on a clean clone of the design as landed,
+and up to an hour on a slower machine).
 
 ```
 make demo     # calibrate, write and read back at tt on the whole macro, then print every access
