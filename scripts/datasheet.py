@@ -102,9 +102,9 @@ NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 def source(figure, netlists):
     """Where a row's figure comes from, in the datasheet's words."""
-    bench = figure.split(".")[0]
-    if figure in SOURCES or bench in SOURCES:
-        return SOURCES.get(figure, SOURCES.get(bench))
+    named = SOURCES.get(figure) or SOURCES.get(figure.split(".")[0])
+    if named:
+        return named
     if not netlists:
         return "no value"
     unknown = netlists - set(NETLISTS)
@@ -163,10 +163,9 @@ def bench_figures(folder, bench, names, corners=CORNERS):
     found = {}
     for corner in corners:
         run = pathlib.Path(folder) / "spec" / bench / corner
-        logs = [run / name for name in ("post.log", "run.log", "command.log") if (run / name).is_file()]
-        if not logs:
+        log = next((run / name for name in ("post.log", "run.log", "command.log") if (run / name).is_file()), None)
+        if log is None:
             raise DatasheetError(f"{run}: no post, run or command log")
-        log = logs[0]
         values = check_run.read_log(log)
         missing = [name for name in names if name not in values]
         if missing:
