@@ -43,9 +43,12 @@ Xkl sae_raw sae_max wmode vss vss vdd vdd live sky130_fd_sc_hd__mux2i_1
 * WORDLINE LAUNCH
 * The timing wordline leaves at once and starts the delay line, while the array and replica
 * wordlines wait for the chain below. The delay line then times bitline development alone, from
-* the far cell's wordline arriving to the kill. The timing wordline falls with start_d, after the
-* array wordline. The chain's length sets where in the delay line's range the calibrated codes
-* fall, and the write wordline, which ends at the longest tap, shortens by the same time.
+* the far cell's wordline arriving to the kill. The chain's length sets where in the delay line's
+* range the calibrated codes fall, and the write wordline, which ends at the longest tap, shortens
+* by the same time. The chain's last gate is an and2 with start, so start_d falls one gate after
+* start and the timing wordline with it: the wordlines are already closed by the kill then. Waiting
+* for the fall to run the whole chain kept the delay line and sense enable high past the next edge
+* at ss_cold from code 12 up, and that edge then started no access.
 Xl1 start start_b vdd vss driver
 Xl2 start_b vdd vss vss vdd vdd start_g sky130_fd_sc_hd__and2_1
 Xl3 start_g start_8 vdd vss driver wn1=1.95 wp1=3.0 wn2=5.2 wp2=8.0
@@ -55,7 +58,7 @@ Xl6 start_l5 vss vss vdd vdd start_l6 sky130_fd_sc_hd__dlygate4sd1_1
 Xl7 start_l6 vss vss vdd vdd start_l7 sky130_fd_sc_hd__dlygate4sd1_1
 Xl8 start_l7 vss vss vdd vdd start_l8 sky130_fd_sc_hd__buf_2
 Xl9 start_l8 vss vss vdd vdd start_l9 sky130_fd_sc_hd__buf_2
-Xl10 start_l9 vss vss vdd vdd start_d sky130_fd_sc_hd__buf_1
+Xl10 start_l9 start vss vss vdd vdd start_d sky130_fd_sc_hd__and2_1    $ clears start_d as start falls
 Xwt start start_d vss vss vdd vdd tw_en sky130_fd_sc_hd__or2_2
 
 * SENSE ENABLE SPLIT

@@ -153,23 +153,10 @@ def map_counts(path=MAP):
 # PATH RUN
 # A trial at every code, then a read, a write and a read with the code at READ_CODE. The detector
 # latch is cleared across each launch edge and sampled just before the next one, as the
-# calibration logic samples it. Trials run back to back as reads can, except that codes from
-# GAP_CODE up, and the accesses after them, wait an idle cycle: at ss_cold an access at code 12
-# leaves sense enable high past the next edge, which then starts no access.
+# calibration logic samples it. Trials, reads and the write run back to back, one a cycle, so the
+# run also shows that an access at every code has reset its path before the next edge.
 TRIAL_CODES = list(range(16))
-GAP_CODE = 11
-
-
-def trial_edges():
-    edges, k = [], 1
-    for code in TRIAL_CODES:
-        k += code >= GAP_CODE
-        edges.append(k)
-        k += 1
-    return edges
-
-
-TRIAL_EDGES = trial_edges()
+TRIAL_EDGES = [1 + k for k in range(len(TRIAL_CODES))]
 READ_EDGES = [TRIAL_EDGES[-1] + 2, TRIAL_EDGES[-1] + 4]
 WRITE_EDGE = TRIAL_EDGES[-1] + 3
 PATH_NODES = ["clk", "xctl.act", "start", "twl", "sae_raw", "sae", "rwl_en", "rwl", "strobe", "rbl",
@@ -259,6 +246,16 @@ def path_deck(header, netlist):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def lost_accesses(waves, vdd):
+    """Clock edges of the path run that started no access: act never rose in that cycle."""
+    lost = 0
+    for k in TRIAL_EDGES + READ_EDGES + [WRITE_EDGE]:
+        start, stop = (edge_ns(k) - 1) * 1e-9, (edge_ns(k) + PERIOD - 0.5) * 1e-9
+        value_at(waves["xctl.act"], stop)  # a run that ends early fails here
+        lost += crossing(waves["xctl.act"], vdd / 2, "rise", start, stop) is None
+    return lost
 
 
 def path_figures(waves, vdd):
@@ -711,7 +708,11 @@ def main():
         counts = map_counts()
 
         # BLOCKS
-        path = path_figures(read_path(folder, header, netlist), vdd)
+        waves = read_path(folder, header, netlist)
+        lost = lost_accesses(waves, vdd)
+        if lost:
+            raise BenchError(f"{lost} clock edges of the path run started no access (lost_accesses = {lost})")
+        path = path_figures(waves, vdd)
         ngspice_text = ngspice(folder, "cell", cell_deck(header, netlist))
         cell = cell_figures(ngspice_text)
         figures = dict(path, **cell, vdd=vdd)
@@ -752,6 +753,7 @@ def main():
     error_pct = 100 * abs(model["model_access_ns"] - transistor_ns) / transistor_ns
     printed = {
         "access_error_pct": error_pct,
+        "lost_accesses": lost,
         "access_ns": model["model_access_ns"],
         "access_transistor_ns": transistor_ns,
         "code": code,

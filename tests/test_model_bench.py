@@ -73,6 +73,43 @@ def test_level_source_merges_touching_windows():
 
 
 # CALIBRATION FIGURES
+def act_wave(skipped=(), stuck=None, vdd=1.8):
+    """act rising 0.3 ns after each path-run edge and falling 4 ns later, except at the skipped
+    edges; from the edge 'stuck' on, it never falls again."""
+    points = [(0, 0)]
+    for k in range(1, bench.READ_EDGES[-1] + 1):
+        edge = bench.edge_ns(k)
+        if k in skipped or (stuck is not None and k > stuck):
+            continue
+        points += [(edge + 0.2, 0), (edge + 0.4, vdd)]
+        if stuck != k:
+            points += [(edge + 4.2, vdd), (edge + 4.4, 0)]
+    points.append((bench.edge_ns(bench.READ_EDGES[-1] + 1), points[-1][1]))
+    return {"xctl.act": ramp(points)}
+
+
+def test_lost_accesses_counts_edges_that_start_no_access():
+    assert bench.lost_accesses(act_wave(), 1.8) == 0
+    assert bench.lost_accesses(act_wave(skipped={13}), 1.8) == 1
+    assert bench.lost_accesses(act_wave(skipped={13, bench.WRITE_EDGE}), 1.8) == 2
+    # an access that never ends loses every edge after it
+    assert bench.lost_accesses(act_wave(stuck=14), 1.8) == len(bench.TRIAL_EDGES) - 14 + 3
+    # a wave at another supply is not read at the wrong level
+    assert bench.lost_accesses(act_wave(skipped={2}, vdd=1.62), 1.62) == 1
+
+
+def test_lost_accesses_fails_on_a_short_run():
+    waves = act_wave()
+    times, values = waves["xctl.act"]
+    short = {"xctl.act": ([t for t in times if t < 150 * NS], values[:len([t for t in times if t < 150 * NS])])}
+    with pytest.raises(bench.BenchError):
+        bench.lost_accesses(short, 1.8)
+
+
+def test_path_run_has_no_idle_cycle_between_trials():
+    assert bench.TRIAL_EDGES == list(range(1, 17))
+
+
 def linear_figures(step_ns=0.02):
     return {"t_timing_wl_ns": 0.8, "t_delay_ns": 0.2, "t_code1_ns": step_ns, "t_code2_ns": 2 * step_ns,
             "t_code4_ns": 4 * step_ns, "t_code8_ns": 8 * step_ns, "t_strobe_ns": 0.8, "t_launch_ns": 0.9,

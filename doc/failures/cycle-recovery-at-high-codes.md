@@ -1,4 +1,4 @@
-# An access at code 12 at ss_cold swallows the next one
+# An access at code 12 at ss_cold swallowed the next one
 
 The model bench first ran its sixteen calibration trials back to back, one a cycle, on the control,
 timing wordline, delay line and replica path (no array). At ss_cold the trial at code 13 never
@@ -22,7 +22,7 @@ line, extracted replica cell array, ss_cold), in ns after the edge of the code-1
 (`start_d`) and then runs through its own stages, about 3.3 ns at ss_cold. The trial at code 11
 recovered in time for the trial at code 12, so the edge lies between codes 11 and 12 at ss_cold.
 
-## What it means for the macro
+## What it meant for the macro, before the fix
 
 The calibrated code at ss_cold is 7 to 10 over the split bench's samples, so one or two codes of
 margin remain. A back-to-back read or write at the calibrated code recovers in time (the March
@@ -31,11 +31,29 @@ calibration to ss_cold, or a higher trim at another corner, could lose accesses.
 
 ## Fix
 
-No circuit change yet. The model bench leaves an idle cycle before each trial from code 11 up, as
-the calibration logic does for every trial. A cure would release `act` from the fall of
-`sae_raw` through a shorter path than the four sense-enable delay gates, or let the timing wordline
-fall with `start` rather than `start_d` in reads. It is listed in the pending file as
-`cycle_recovery`.
+The launch chain's last gate, a buf_1, is now an and2_1 whose second input is `start`
+(cells/control.spice, `Xl10`). `start_d` then falls one gate after `start`, and the timing
+wordline's enable (`start` or `start_d`) with it, instead of after the whole chain. The wordlines
+are closed by the kill before `act` falls, so nothing else waits for `start_d`. Its rise is the
+chain's as before, one gate type changed.
+
+The model bench's path run now has no idle cycle: its sixteen trials, two reads and a write run one
+a cycle, and it prints `lost_accesses`, the clock edges at which `act` did not rise. The own row
+`back_to_back_lost` holds it at 0 at every corner. At ss_cold (`signoff sim` of the model bench,
+schematic control and delay line, extracted replica cell array):
+
+| Event, ns after the trial's edge | code 11 | code 12 | code 15 |
+|---|---|---|---|
+| `act` falls | 4.55 | 4.58 | 4.67 |
+| `start` falls | 4.78 | 4.81 | 4.91 |
+| timing wordline falls | 6.38 | 6.42 | 6.50 |
+| delay line output falls | 7.30 | 7.36 | 7.04 |
+| detector strobe falls (the four gates passed) | 8.85 | 8.90 | 8.57 |
+| next clock edge | 10.06 | 10.06 | 10.06 |
+
+The timing wordline now falls 1.6 ns after `start` in place of 3.3 ns after `act`, and the path is
+reset about 1.1 ns before the next edge at code 12, where it was not reset at all. lost_accesses was
+0 at ss_cold, with every code from 0 to 15 back to back.
 
 ## A sample that failed at code 11
 
