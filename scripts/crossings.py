@@ -401,18 +401,26 @@ def run(out, runs, only, lanes=LANES, simulate=simulate):
 
 
 # REPORT
-def read_table(path):
-    """Rows of signoff's table.md: {row about: (limit, worst, unit, where, status)}."""
-    rows = {}
-    lines = pathlib.Path(path).read_text().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise CrossingError(f"{path}: not a table")
+def table_rows(path):
+    """Rows of signoff's spec/table.md in its order, each as its eight cells."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
+        raise CrossingError(f"{path}: not signoff's table")
+    rows = []
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise CrossingError(f"{path}: can't read '{line}'")
-        rows[cells[0]] = (cells[1], cells[2], cells[3], cells[4], cells[7])
+        rows.append(cells)
     return rows
+
+
+def read_table(path):
+    """Rows of signoff's table.md: {row about: (limit, worst, unit, where, status)}."""
+    return {cells[0]: (cells[1], cells[2], cells[3], cells[4], cells[7]) for cells in table_rows(path)}
 
 
 def post_figures(folder, bench):

@@ -56,20 +56,11 @@ def read_values(path):
 
 def read_table(path):
     """[(about, limit, worst, unit, where, status)] from a run's spec/table.md, in its order."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
-        raise DatasheetError(f"{path}: not signoff's table")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise DatasheetError(f"{path}: can't read '{line}'")
-        about, limit, worst, unit, where, _, _, status = cells
-        rows.append((about, limit, worst, unit, where, status))
-    return rows
+    try:
+        rows = crossings.table_rows(path)
+    except crossings.CrossingError as error:
+        raise DatasheetError(str(error)) from None
+    return [(about, limit, worst, unit, where, status) for about, limit, worst, unit, where, _, _, status in rows]
 
 
 def specs(config):

@@ -248,6 +248,19 @@ def test_table(tmp_path):
     garbled.write_text((CASE / "table.md").read_text().replace("| 241.74 ", ""))
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(garbled)
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_table(tmp_path / "missing.md")
+    headless = tmp_path / "headless.md"
+    headless.write_text("\n".join((CASE / "table.md").read_text().splitlines()[2:]) + "\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_table(headless)
+
+
+def test_table_rows_keep_the_order_of_the_table():
+    rows = crossings.table_rows(CASE / "table.md")
+    lines = [line for line in (CASE / "table.md").read_text().splitlines()[2:]]
+    assert [cells[0] for cells in rows] == [line.strip().strip("|").split("|")[0].strip() for line in lines]
+    assert all(len(cells) == 8 for cells in rows)
 
 
 # RUNNING IN LANES
