@@ -3,9 +3,9 @@ CPU time
 
 Every ngspice run uses one thread, so the wall time of a run is its CPU time when the machine is
 not oversubscribed. The figures below are from ``.ci/run`` on a clean clone of the landed design
-(the lumped idle pass gates as the cell's device repeated with m), with an empty home directory on
-an 8-core machine that ran nothing else, on 2026-12-26. Each run's time is taken from the times at
-which its deck and its last file were written.
+(the launch chain's last gate clearing ``start_d``), with an empty home directory on an 8-core
+machine that ran nothing else, on 2026-12-26. Each run's time is taken from the times at which its
+deck and its last file were written.
 
 .. list-table::
    :header-rows: 1
@@ -18,61 +18,85 @@ which its deck and its last file were written.
    * - march
      - whole
      - 5
-     - 117
-     - 25.2 (sf_cold)
+     - 119
+     - 25.7 (ss_cold)
    * - split
      - far-bit, extracted slice
      - 40
-     - 92
-     - 2.6 (ss_cold)
+     - 97
+     - 3.0 (ss_cold)
    * - model
      - blocks, then the model and the far-bit top
      - 5
-     - 16
-     - 3.4 (sf_cold)
-   * - reset
-     - whole
-     - 2
-     - 14.5
-     - 7.4 (ss_cold)
+     - 17
+     - 4.0 (sf_cold)
    * - access
      - far-bit, extracted slice
      - 5
-     - 13
-     - 2.9 (ss_cold)
+     - 14.5
+     - 3.2 (sf_cold)
+   * - reset
+     - whole
+     - 2
+     - 14
+     - 7.4 (ss_cold)
    * - power
      - whole
      - 1
-     - 5.2
-     - 5.2
+     - 5.3
+     - 5.3
    * - function
      - whole
      - 1
-     - 5.1
-     - 5.1
+     - 5.2
+     - 5.2
    * - flow
      - calibration logic, OpenROAD
      - 1
-     - 1.8 of wall time
-     - 1.8
+     - 1.9 of wall time
+     - 1.9
    * - snm, leakage, replica_ratio, delay_line, timing_wordline, fsm
      - blocks
      - 167
-     - about 4
-     - 0.2
+     - about 4.5
+     - 0.3
 
-The whole ``.ci/run`` took 44 min 30 s of wall time and 283 CPU minutes, against 45 minutes asked
-for, and its longest run, March at sf_cold, 25.2 minutes against 30. Of the wall time, signoff's
-spec check of ``signoff/tsuru_buffer.toml`` took 2316 s, its fault runs (the function bench, the
-model bench and the logic bench again, each with its planted fault) 283 s, and
+The whole ``.ci/run`` took 45 min 46 s of wall time and 279 CPU minutes, against 45 minutes asked
+for, and its longest run, March at ss_cold, 25.7 minutes against 30. Of the wall time, signoff's
+spec check of ``signoff/tsuru_buffer.toml`` took 2411 s, its fault runs (the function bench, the
+model bench and the logic bench again, each with its planted fault) 271 s, and
 ``signoff/tsuru_core.toml`` (DRC, LVS, extraction and the drawn rows) about a minute. Both
 configurations gave SIGNOFF PASS.
 
-The margin is thin. Two earlier ``.ci/run`` runs of the design before the model and the flow came
-in took 55 and 63 minutes on the same kind of machine, with March at 30.3 and 34.5 minutes and a
-split run at about 3.5 minutes, against 25.2 and 2.6 here, so the machine's speed alone moves a
-whole run by 15 % or more. The spec check starts the access and split runs first, in the order of
-the locked rows, so the five March runs start about 13 minutes in and set the end of the check.
+Split of the wall time by phase
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Minutes from the first run
+     - What runs
+   * - access and split
+     - 0 to 13.4
+     - the 45 far-bit runs (112 CPU minutes on 8 cores), with the cell and block benches
+   * - March
+     - 13.4 to 40.1
+     - the five March runs, 21.1 to 25.7 minutes each; function, power, model, flow and reset
+       fill the other three cores and are done by 32.6
+   * - faults
+     - 40.2 to 44.8
+     - the function bench with its planted fault (about 4.8 minutes) sets the end
+   * - drawn blocks, pytest, set-up
+     - about 1.5
+     - ``signoff/tsuru_core.toml`` and the tests before signoff
+
+The spec check runs its benches in the order of the rows, the specification's first, so the five
+March runs start only when the access and split runs have taken their cores, 13.4 minutes in, and
+then set the end of the check. Three clean-clone runs of the last two designs took 44 min 30 s,
+46 min 23 s and 45 min 46 s, with March starting 13.2 to 14.7 minutes in each time. Two earlier
+``.ci/run`` runs, before the model and the flow came in, took 55 and 63 minutes, with March at 30.3
+and 34.5 minutes, so the machine's speed alone moves a whole run by 15 % or more.
 
 What was cut
 ------------
@@ -128,7 +152,7 @@ difference. The ss_cold runs compare the option alone.
      - code 5; access 4.363 ns and split 130.7 to 238.6 mV at ss_cold
    * - ``set xtrtol=2`` (direct copy)
      - 1274 s (-22 %)
-     - code 6 at tt in place of 5; not run further
+     - code 6 at tt in place of 5; run again through ``signoff sim`` below
    * - ``.option bypass=1`` (direct copy, then ``signoff sim`` at ss_cold)
      - 1134 s (-30 %)
      - code 5 at tt and every March bit alike, but at ss_cold the access bench calibrates at 8 in
@@ -139,6 +163,55 @@ A code that moves by one step moves the split by 5 % or more, so bypass does not
 within 1 %, and neither option is used. Both change how closely the detector's threshold crossing
 is resolved, and the calibration sits on that crossing.
 
+Time-step control, checked over the split samples
+--------------------------------------------------
+
+Every macro bench holds XSPICE devices (the vector source, its bridges and the co-simulated
+calibration logic), and ngspice then lowers the truncation-error tolerance ``trtol`` from 7 to 1
+unless ``set xtrtol`` says otherwise. A split run at tt (sample 3, run alone with ``rusage``) took
+4692 accepted and 1526 rejected time points in 231 ns, and 87 of its 119 s were device loading.
+The run with ``.option itl4=40`` gave the same points and iterations, so the rejected points are
+truncation-error rejections, not failed Newton steps. Each variant below ran the access bench and
+the split bench with its eight samples at ss_cold through ``signoff sim``, on a copy of the design
+with the launch chain's last gate clearing ``start_d``, one variant after the other on the idle
+8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Wall time of the nine runs
+     - Codes of samples 1 to 8
+     - Worst split
+     - Access
+   * - ``trtol`` = 1 (kept)
+     - 296 s
+     - 9 11 7 8 9 8 9 8
+     - 224.5 mV
+     - 4.686 ns
+   * - ``.option trtol=0.5``
+     - 415 s
+     - 9 10 7 8 9 8 9 8
+     - 226.2 mV
+     - 4.651 ns
+   * - ``set xtrtol=2``
+     - 266 s
+     - 11 13 8 9 12 11 10 10
+     - 181.5 mV
+     - 4.815 ns
+   * - ``set xtrtol=7``
+     - 167 s
+     - 15 15 8 13 8 15 15 15
+     - -365.6 mV, four failed calibrations
+     - no access measured
+
+Halving ``trtol`` moved one sample by one code and the access by 0.7 %, so the runs at 1 are close
+to the converged answer. Doubling it moved every sample by two to four codes and the worst split by
+19 %, and 7 breaks the calibration. The tolerance therefore stays at 1. A split run with its
+stimulus as PWL sources in place of the vector source and bridges, and one with the eight kit input
+buffers removed as well, took the same time points as the bench (4711 and 4716 against 4692), so
+the stimulus costs nothing that matters.
+
 The calibration is most of a far-bit run. A direct copy of the March deck stopped at the first access
 (190 ns of the 991 ns) took 274 s, against 1624 s for the whole run, so a whole-top run costs about the same CPU for each nanosecond
 simulated, idle or not, and the split bench spends 185 of its 231 ns in reset and calibration.
@@ -146,7 +219,10 @@ simulated, idle or not, and the split bench spends 185 of its 231 ns in reset an
 What is left
 ------------
 
-A second ``.ci/run`` on a clean clone of the same design, with only the Makefile's time notices
-and document text changed, took 46 min 23 s, over the 45 minutes. The item stays open in
-``signoff/pending`` as ``cpu_budget``. March alone is about 25 minutes and cannot start before the
-split runs have taken their cores.
+``cpu_budget`` stays open in ``signoff/pending``. The wall time is the access and split phase
+(13.4 minutes), the longest March run (25.7) and the fault runs (4.5). The time-step tests above
+found no solver setting that makes the March and split runs cheaper without moving the calibrated
+codes, the stimulus costs nothing measurable, and the tops simulate only the cells that the benches
+access. A cut large
+enough for a margin would need fewer clock cycles in every calibration (fewer reset and settling
+cycles in the calibration logic) or fewer transistors in the control, and neither has been made.

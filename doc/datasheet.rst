@@ -109,10 +109,10 @@ the rising edge, and dout changes one access time later. A write leaves dout as 
      - Value
      - Source
    * - Clock to dout, read (t_access), worst corner
-     - 4.65 ns (ss_cold)
+     - 4.69 ns (ss_cold)
      - far-bit top, slice extracted
    * - Clock to dout at tt
-     - 2.90 ns
+     - 2.91 ns
      - far-bit top, slice extracted
    * - Cycle time
      - 10 ns
@@ -205,10 +205,10 @@ low-leakage or power-gated periphery, and retention at a reduced supply is later
 Energy
 ------
 
-The average power at 100 MHz with reads and writes alternating is 0.737 mW at tt (power bench,
+The average power at 100 MHz with reads and writes alternating is 0.728 mW at tt (power bench,
 whole top, schematic), against 0.8 mW allowed. The model's energy an access, summed from its block
-runs at each corner, is below. At tt a read takes 6.84 pJ and a write 8.51 pJ, whose mean, 7.68 pJ
-a cycle, is 4 % above the power bench's 7.37 pJ.
+runs at each corner, is below. At tt a read takes 6.78 pJ and a write 8.45 pJ, whose mean, 7.62 pJ
+a cycle, is 5 % above the power bench's 7.28 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -217,20 +217,20 @@ a cycle, is 4 % above the power bench's 7.37 pJ.
      - Read (pJ)
      - Write (pJ)
    * - tt
-     - 6.84
-     - 8.51
+     - 6.78
+     - 8.45
    * - ss_cold
-     - 5.26
-     - 6.85
+     - 5.46
+     - 6.76
    * - ff_hot
-     - 8.52
-     - 10.62
+     - 8.41
+     - 10.53
    * - sf_cold
-     - 5.21
-     - 6.30
+     - 5.20
+     - 6.33
    * - fs_hot
-     - 5.67
-     - 7.32
+     - 5.72
+     - 7.35
 
 .. image:: plots/energy_by_corner.png
 
@@ -254,19 +254,19 @@ extracted) are:
      - Least split over the samples
    * - tt
      - 4 to 7
-     - 234 mV
-   * - ss_cold
-     - 7 to 10
      - 211 mV
+   * - ss_cold
+     - 7 to 11
+     - 224 mV
    * - ff_hot
-     - 6 to 8
-     - 271 mV
+     - 6 to 9
+     - 255 mV
    * - sf_cold
      - 4 to 7
-     - 197 mV
+     - 207 mV
    * - fs_hot
-     - 8 to 12
-     - 195 mV
+     - 8 to 13
+     - 199 mV
 
 Every corner and sample keeps at least two codes spare at each end of the 0 to 15 range, and no
 calibration failed. The logic raises ready 15 cycles after the release of rst_n at every corner.
@@ -285,11 +285,12 @@ deck and netgen LVS.
 Known limits
 ------------
 
-* At ss_cold an access at code 12 or more leaves sense enable high past the next clock edge, and
-  that edge starts no access. One mismatch sample failed a read at code 11. The calibrated codes at
-  ss_cold are 7 to 10, so one code of margin remains. Back-to-back accesses at the calibrated code
-  pass the March test at every corner.
+* Every code from 0 to 15 recovers within one 10 ns cycle at every sign-off corner: the model
+  bench runs a trial at each code, two reads and a write back to back and counts no lost clock
+  edge (own row ``back_to_back_lost``). At ss_cold the self-timed path is reset about 1.1 ns
+  before the next edge at code 12 (see the note on cycle recovery at high codes). A faster clock
+  than 100 MHz has not been simulated.
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),
-  whose read access is within 0.99 % of the far-bit top at every corner.
+  whose read access is within 1.03 % of the far-bit top at every corner.

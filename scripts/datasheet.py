@@ -78,6 +78,7 @@ def specs(config):
 # Benches whose figures come from elsewhere than a netlist at one corner
 SOURCES = {
     "model.access_error_pct": "model against the far-bit top",
+    "model.lost_accesses": "control and replica path, replica cells extracted",
     "access": "far-bit top, slice and replica extracted",
     "split": "far-bit top, slice and replica extracted",
     "model": "model",

@@ -126,6 +126,7 @@ def test_codes_by_sample(tmp_path):
     ("leakage.saving_pct", {"layout", "schematic"}, "extracted layout and schematic"),
     ("model.access_ns", {"schematic"}, "model"),
     ("model.access_error_pct", {"schematic"}, "model against the far-bit top"),
+    ("model.lost_accesses", {"schematic"}, "control and replica path, replica cells extracted"),
     ("flow.hold_slack_ns", {"configured"}, "OpenROAD flow"),
     ("march.bits_ok", set(), "no value"),
 ])

@@ -34,9 +34,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| Read access, clock to dout, farthest cell | at most 6 ns | 4.65 ns | ss_cold | met | A |
-| Read access at typical (stretch) | at most 3 ns | 2.90 ns | tt | met | A |
-| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 195 mV | fs_hot, sample 3 | met | A |
+| Read access, clock to dout, farthest cell | at most 6 ns | 4.69 ns | ss_cold | met | A |
+| Read access at typical (stretch) | at most 3 ns | 2.91 ns | tt | met | A |
+| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 199 mV | fs_hot, sample 3 | met | A |
 | Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV (235 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvtpg cell | at least 50 mV | 213 mV (221 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvt cell | at least 50 mV | 213 mV (213 mV extracted) | ff_hot | met | A, B |
@@ -44,9 +44,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
 | March C- over eight addresses | 320 bits | 320 of 320 | every corner | met | A |
 | Calibration cycles (stretch) | at most 48 | 15 | every corner | met | A |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.737 mW | tt | met | A |
-| Model access error | at most 15 % | 0.99 % | fs_hot | met | A |
-| Read access of the model (own) | at most 6 ns | 4.58 ns | ss_cold | met | A |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.728 mW | tt | met | A |
+| Model access error | at most 15 % | 1.03 % | fs_hot | met | A |
+| Read access of the model (own) | at most 6 ns | 4.66 ns | ss_cold | met | A |
 | Calibration logic bench failures | 0 | 0 | logic | met | A |
 | Detector thresholds checked | at least 16 | 17 | logic | met | A |
 | Calibration logic setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.149 ns | slow | met | A |
@@ -67,16 +67,17 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Failed calibrations, access and March benches (own) | 0 | 0 | every corner | met | A |
 | Failed calibrations, split bench (own) | 0 | 0 | every corner, 8 samples each | met | A |
 | Failed calibrations, power bench (own) | 0 | 0 | tt | met | A |
+| Clock edges that started no access, a trial at every code, reads and a write back to back (own) | 0 | 0 | every corner | met | A |
 | Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | B |
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the landed design on 2026-12-26, SIGNOFF PASS (44 min 30 s of
+- A. `.ci/run` on a clean clone of the landed design on 2026-12-26, SIGNOFF PASS (45 min 46 s of
   wall time on 8 cores, doc/cpu_time.rst), `signoff/tsuru_buffer.toml`. The far-bit top (access
   and split) simulates column 31 and bit 7's periphery as the extracted slice and the replica's
   cell array extracted, with the decoder and wordline schematic. The model bench compares the
-  model with that top at each corner (access error 0.38 % at tt, 0.45 % at ss_cold, 0.37 % at
-  ff_hot, 0.24 % at sf_cold, 0.99 % at fs_hot). The flow bench routes the calibration logic on
+  model with that top at each corner (access error 0.62 % at tt, 0.51 % at ss_cold, 0.28 % at
+  ff_hot, 0.32 % at sf_cold, 1.03 % at fs_hot). The flow bench routes the calibration logic on
   sky130hd and times it with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty.
   The other benches are schematic.
 - B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
@@ -91,9 +92,10 @@ The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source
 current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
 made by `scripts/datasheet.py` from the same runs (`make datasheet`).
 
-The calibrated code lies between 4 and 12 over the split samples of run A: 4 to 7 at tt and
-sf_cold, 7 to 10 at ss_cold, 6 to 8 at ff_hot and 8 to 12 at fs_hot, so two codes stay spare at
-each end at every corner and sample. The open rows, with their measured figures and reasons, are
+The calibrated code lies between 4 and 13 over the split samples of run A: 4 to 7 at tt and
+sf_cold, 7 to 11 at ss_cold, 6 to 9 at ff_hot and 8 to 13 at fs_hot, so at least two codes stay
+spare at each end at every corner and sample, and every code recovers within a cycle (own row
+`back_to_back_lost`). The open rows, with their measured figures and reasons, are
 in `signoff/pending`.
 
 ## Ports
@@ -120,11 +122,13 @@ enable, precharge is released, and then the wordline enable rises. A timing word
 of the row path, starts the delay line at once, while the array and replica wordlines wait for a
 launch chain. In reads and calibration trials the delay line's output closes the array and replica
 wordlines, so bitline development runs from the far cell's wordline arriving to that kill. Sense
-enable follows the kill through four delay gates, so it comes as the far end of the wordline
-falls (4 ps after it at tt) and the bitlines have stopped where the split is sensed. Sense enable
+enable follows the kill through four delay gates, so it comes as the far end of the wordline falls
+(4 ps after it at tt) and the bitlines have stopped where the split is sensed. When the access
+ends, the launch chain's last gate clears with `start`, so the timing wordline, the delay line and
+sense enable reset at once and an access at any code is over before the next edge. Sense enable
 fires the eight sense amplifiers in a read cycle only, through a read gate. A write closes its
-wordline at the delay line's longest tap, so write time does not follow the code, and write
-enable ends with the access, before precharge.
+wordline at the delay line's longest tap, so write time does not follow the code, and write enable
+ends with the access, before precharge.
 
 The replica column's four lvt cells discharge a node that copies each part of the array's sensed
 node (bitline wire, idle drains, precharge, mux legs, data line and sense-amplifier input) 6.12
@@ -190,8 +194,9 @@ signed off on netlists in which the parallel devices are merged (`layout/merge.p
 Two commands set up and check a fresh machine, from the repository's root. `make demo` takes about
 ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
 `make test` takes about 45 minutes on eight cores, nearly all of it in `signoff run` (44 min 30 s
-and 46 min 23 s of wall time for two runs of `.ci/run` on a clean clone of the design as landed,
-and up to an hour on a slower machine).
+and 46 min 23 s of wall time for two runs of `.ci/run` on clean clones of the design before the
+launch chain's change, 45 min 46 s for one of the design as landed, and up to an hour on a slower
+machine).
 
 ```
 make demo     # calibrate, write and read back at tt on the whole macro, then print every access
