@@ -107,18 +107,20 @@ supply and temperature. All carries are at ss, the corner with the least split. 
 105 C, 1.62 V.
 
 The method was checked by carrying the ss_cold code back to ss_cold. A sample's carried split
-differed from its calibrated split by 0.3 mV to 11.5 mV (6.6 mV for the worst sample, 204.7 mV
-against 211.3 mV). We did not find the cause of the larger differences. Runs of one deck are
-repeatable, and the held code reached the delay line in every sample. The carried figures below are
-therefore good to about 12 mV.
+differed from its calibrated split by 0.0 mV to 8.0 mV (4.6 mV for the worst sample, 229.1 mV
+against 224.5 mV). An earlier run of the design before the launch chain's change found 0.3 mV to
+11.5 mV. We did not find the cause of the larger differences. Runs of one deck are repeatable, and
+the held code reached the delay line in every sample. The carried figures below are therefore good
+to about 8 to 12 mV.
 
 Results
 -------
 
 All figures come from one run of ``make crossings`` on a clean clone of the landed design (design
-digest 60df6dca01 over ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``), started on
-2026-12-26 at 02:18 and ended at 03:09, 50 minutes of wall time on eight cores with nothing else
-running but a one-minute standby run at its start. The far-bit runs
+digest 1ef9888740 over ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``, with the launch
+chain's last gate clearing ``start_d``), started on 2026-12-26 at 06:25 and ended at 07:20,
+55 minutes of wall time on eight cores with nothing else running but a one-minute standby run and
+the unit tests. The far-bit runs
 (split and carried reads) simulate the sense slice and the replica load extracted from layout by
 Magic, and every other block from its schematic. ``signoff`` reports their rows as met on the
 schematic, because the top still holds schematic blocks. The March runs (whole top),
@@ -137,160 +139,160 @@ ones.
      - Run
    * - march
      - ss_hot
-     - 320 of 320 bits; code 7; ready after 15 cycles; 0 wrong wordlines
+     - 320 of 320 bits; code 8; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 02:18
+     - 06:25
    * - march
      - ff_hot_low_vdd
-     - 320 of 320 bits; code 7; ready after 15 cycles; 0 wrong wordlines
+     - 320 of 320 bits; code 8; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 02:18
+     - 06:25
    * - march
      - ff_cold
-     - 320 of 320 bits; code 5; ready after 15 cycles; 0 wrong wordlines
+     - 320 of 320 bits; code 6; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 02:18
+     - 06:25
    * - march
      - sf_cold_low_rc
      - 320 of 320 bits; code 6; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 02:18
+     - 06:25
    * - march
      - fs_hot_high_rc
-     - 320 of 320 bits; code 8; ready after 15 cycles; 0 wrong wordlines
+     - 320 of 320 bits; code 9; ready after 15 cycles; 0 wrong wordlines
      - 320 bits
      - yes
-     - 02:38
+     - 06:47
    * - delay_line
      - ss_hot
      - smallest step 31.9 ps; code 0 at 218 ps, code 15 at 742 ps
      - at least 2 ps
      - yes
-     - 02:55
+     - 07:06
    * - delay_line
      - ss_hot_high_vdd
      - smallest step 26.4 ps; code 0 at 155 ps, code 15 at 608 ps
      - at least 2 ps
      - yes
-     - 02:55
+     - 07:06
    * - delay_line
      - ff_hot_low_vdd
      - smallest step 20.4 ps; code 0 at 132 ps, code 15 at 496 ps
      - at least 2 ps
      - yes
-     - 02:55
+     - 07:06
    * - delay_line
      - ff_cold
      - smallest step 15.6 ps; code 0 at 88 ps, code 15 at 364 ps
      - at least 2 ps
      - yes
-     - 02:55
+     - 07:06
    * - delay_line
      - sf_cold_low_rc
      - smallest step 23.0 ps; code 0 at 156 ps, code 15 at 574 ps
      - at least 2 ps
      - yes
-     - 02:56
+     - 07:06
    * - delay_line
      - fs_hot_high_rc
      - smallest step 25.7 ps; code 0 at 175 ps, code 15 at 610 ps
      - at least 2 ps
      - yes
-     - 02:56
+     - 07:07
    * - replica_ratio
      - sf_cold_low_rc
      - load ratio 1.578; replica wordline 28.2 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 02:56
+     - 07:07
    * - replica_ratio
      - fs_hot_high_rc
      - load ratio 1.551; replica wordline 34.6 ps after the array's
      - 1.5 to 1.6; at least 0 ps
      - yes
-     - 02:56
+     - 07:07
    * - snm
      - sf_cold_low_rc
      - mean minus 3 sigma: svt 241.7 mV, lvtpg 229.1 mV, lvt 243.7 mV
      - at least 50 mV
      - yes
-     - 02:56
+     - 07:07
    * - snm
      - fs_hot_high_rc
      - mean minus 3 sigma: svt 306.1 mV, lvtpg 286.4 mV, lvt 321.6 mV
      - at least 50 mV
      - yes
-     - 02:56
+     - 07:07
    * - split
      - ss_cold
-     - least split 211.3 mV (sample 3); codes 7 to 10
+     - least split 224.5 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 02:40
+     - 06:49
    * - split
      - ss_hot
-     - least split 200.8 mV (sample 3); codes 6 to 9
+     - least split 199.3 mV (sample 3); codes 6 to 10
      - at least 100 mV
      - yes
-     - 02:42
+     - 06:51
    * - split
      - ss_hot_high_vdd
-     - least split 252.8 mV (sample 3); codes 5 to 7
+     - least split 216.6 mV (sample 3); codes 4 to 8
      - at least 100 mV
      - yes
-     - 02:43
+     - 06:53
    * - split
      - ff_hot_low_vdd
-     - least split 217.4 mV (sample 3); codes 7 to 11
+     - least split 199.2 mV (sample 3); codes 7 to 11
      - at least 100 mV
      - yes
-     - 02:56
+     - 07:07
    * - split
      - ff_cold
-     - least split 248.1 mV (sample 3); codes 5 to 7
+     - least split 292.0 mV (sample 3); codes 6 to 8
      - at least 100 mV
      - yes
-     - 02:57
+     - 07:07
    * - split
      - sf_cold_low_rc
-     - least split 217.7 mV (sample 3); codes 5 to 9
+     - least split 241.0 mV (sample 3); codes 6 to 8
      - at least 100 mV
      - yes
-     - 02:57
+     - 07:08
    * - split
      - fs_hot_high_rc
-     - least split 196.6 mV (sample 3); codes 7 to 11
+     - least split 200.1 mV (sample 3); codes 7 to 12
      - at least 100 mV
      - yes
-     - 02:59
+     - 07:10
    * - carried read
      - ss_cold to ss_cold
-     - least split 204.7 mV (sample 3); 16 of 16 bits right
+     - least split 229.1 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 02:49
+     - 07:00
    * - carried read
      - ss_hot to ss_cold
-     - least split 177.0 mV (sample 3); 16 of 16 bits right
+     - least split 175.5 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 02:51
+     - 07:01
    * - carried read
      - ss_hot_high_vdd to ss_cold
-     - least split 134.8 mV (sample 3); 16 of 16 bits right
+     - least split 107.1 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 02:52
+     - 07:03
    * - carried read
      - ss_cold to ss_hot
-     - least split 227.1 mV (sample 3); 16 of 16 bits right
+     - least split 237.7 mV (sample 3); 16 of 16 bits right
      - at least 100 mV
      - yes
-     - 02:53
+     - 07:04
 
 Every run ended with exit status 0, no calibration failed at any crossing, and every split run and
 carried read read its two bits right in every sample. The run column gives the start of each run.
@@ -310,90 +312,95 @@ The carried splits by sample, in mV, with the code found at the calibration corn
      - ss_cold code
      - ss_cold to ss_hot
    * - 1
-     - 6
-     - 211.8
-     - 5
-     - 181.2
-     - 7
-     - 237.8
-   * - 2
      - 9
-     - 293.2
+     - 345.7
      - 7
-     - 229.7
+     - 285.8
+     - 9
+     - 327.8
+   * - 2
      - 10
-     - 339.2
+     - 312.2
+     - 8
+     - 229.9
+     - 11
+     - 325.1
    * - 3
      - 6
-     - 177.0
-     - 5
-     - 134.8
+     - 175.5
+     - 4
+     - 107.1
      - 7
-     - 227.1
+     - 237.7
    * - 4
      - 8
-     - 270.2
+     - 235.0
      - 6
-     - 199.5
+     - 174.8
      - 8
-     - 264.7
+     - 243.2
    * - 5
      - 9
-     - 296.2
-     - 7
-     - 238.0
-     - 10
-     - 324.2
-   * - 6
+     - 306.8
      - 6
-     - 247.9
-     - 5
-     - 207.9
+     - 206.6
+     - 9
+     - 312.6
+   * - 6
+     - 8
+     - 290.6
      - 7
-     - 277.4
+     - 259.5
+     - 8
+     - 265.6
    * - 7
      - 9
-     - 308.7
-     - 6
-     - 200.9
-     - 9
-     - 322.6
-   * - 8
-     - 7
-     - 242.2
-     - 5
-     - 164.1
+     - 320.6
      - 8
-     - 274.5
+     - 299.5
+     - 9
+     - 322.0
+   * - 8
+     - 8
+     - 266.0
+     - 6
+     - 189.4
+     - 8
+     - 241.1
 
 Findings
 --------
 
 **The delay line now leaves spare codes at both ends.** The calibrated codes at the crossings lie
-between 5 and 11, so at least four codes are spare below the lowest and four above the highest, at
+between 4 and 12, so at least four codes are spare below the lowest and three above the highest, at
 every crossing and sample. An earlier run, before the delay line was re-centred (see the note on
 the delay range over corners), found codes 10 to 15 and no spare code at the top at ss_hot and
 fs_hot_high_rc.
 
 **A hot calibration at high supply costs half the split when read cold.** Calibrated at ss,
-1.98 V, 105 C and read at ss, 1.62 V, -40 C, the least split is 134.8 mV (sample 3), against
-252.8 mV where it was calibrated. This is the largest drop of the carries and still 34.8 mV above
-the limit, well outside the method's 12 mV band. The code found at the hot, high-supply end is two to
-three steps below the one that ss_cold finds for the same sample, and each step is worth about
-35 mV of split at ss_cold.
+1.98 V, 105 C and read at ss, 1.62 V, -40 C, the least split is 107.1 mV (sample 3, code 4),
+against 216.6 mV where it was calibrated. This is the largest drop of the carries. It is 7.1 mV
+above the limit, inside the method's band of 8 to 12 mV, so this carry is met but not with a margin
+that the method can resolve. The code found at the hot, high-supply end is two to three steps below
+the one that ss_cold finds for the same sample (4 against 7 for sample 3), and each step is worth
+35 to 55 mV of split at ss_cold. The design before the launch chain's change, with another mismatch
+draw because its netlist differed, kept 134.8 mV here. The datasheet asks for a recalibration
+(a pulse of ``rst_n``) after a change of supply and temperature of this size.
 
-**A replica pulse at power-up.** 19 of the 56 calibrated split runs count six trials in place of
-five, and 5 of the 32 carried reads count one. The extra pulse of the replica wordline enable comes
+**A replica pulse at power-up.** 1 of the 56 calibrated split runs counts six trials in place of
+five, and 3 of the 32 carried reads count one (19 and 5 in the run of the design before). The extra pulse of the replica wordline enable comes
 a few ns after the supply starts, before the first clock edge. The control registers have no reset,
 so at power-up they can hold an access with the trial register high. The pulse ends long before
 reset is released, and calibration then runs its five trials as usual. The trial-code check
 (``trial_code_stable``) stayed at 0 in every run.
 
-**Cycle recovery.** At ss_cold an access at code 12 or more leaves sense enable high past the next
-clock edge (see the note on cycle recovery at high codes). The highest code at any crossing is 11
-(ff_hot_low_vdd and fs_hot_high_rc), and every carried code read at ss_cold is 10 or less. At
-ss_cold one mismatch sample has already lost a read at code 11 (same note). Where the edge lies at
-the crossings has not been measured.
+**Cycle recovery.** Before the launch chain's change, an access at code 12 or more at ss_cold left
+sense enable high past the next clock edge (see the note on cycle recovery at high codes). The
+launch chain now clears with ``start``, and the model bench's back-to-back run at every code lost
+no edge at the five sign-off corners. The highest code at any crossing is 12 (fs_hot_high_rc) and
+every carried code read at ss_cold is 11 or less; every March run, with an access every cycle, read
+all 320 bits. Back-to-back accesses at codes above those found here have not been run at the
+crossings.
 
 What was not run
 ----------------

@@ -290,6 +290,10 @@ Known limits
   edge (own row ``back_to_back_lost``). At ss_cold the self-timed path is reset about 1.1 ns
   before the next edge at code 12 (see the note on cycle recovery at high codes). A faster clock
   than 100 MHz has not been simulated.
+* A code calibrated at 1.98 V, 105 C and then read at 1.62 V, -40 C without a new calibration kept
+  107.1 mV of split in the weakest of eight samples at ss (crossing runs, far-bit top, slice and
+  replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of
+  supply and temperature of that size; the accesses wait for ready, 15 cycles.
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),

@@ -53,7 +53,7 @@ First round
      - The delay line is a single stage starved by lvt stacks like the far cell's read stack, with
        binary-weighted switched loads. Pulsing ``rst_n`` recalibrates and keeps the data.
      - Crossing runs (``make crossings``, ``doc/crossings.rst``) calibrate at ss_cold and read at
-       ss_hot: least split 227.1 mV over eight samples.
+       ss_hot: least split 237.7 mV over eight samples.
    * - 5
      - Logic speeds up hot at ss while the lvt cell slows, so the needed code saturates at 15 with
        no guard step at ss, 1.62 V, 105 C.
@@ -117,7 +117,8 @@ Second round
        wordlines wait for a copy of the sense-enable buffers and read gate. The starved stage then
        times the bitline alone.
      - Crossing runs that calibrate at 105 C (1.62 V and 1.98 V) and read at -40 C, 1.62 V: least
-       split 177.0 mV and 134.8 mV over eight samples.
+       split 175.5 mV and 107.1 mV over eight samples, the second 7.1 mV above the limit and inside the
+       method's band of 8 to 12 mV (``doc/crossings.rst``).
    * - 11
      - An lvtpg cell needs an implant edge between pass gate and pull-down, 0.18 um from each gate.
        A compact all-lvt cell can pass every check and still be unable to become lvtpg by implant
