@@ -396,8 +396,9 @@ reset is released, and calibration then runs its five trials as usual. The trial
 
 **Cycle recovery.** Before the launch chain's change, an access at code 12 or more at ss_cold left
 sense enable high past the next clock edge (see the note on cycle recovery at high codes). The
-launch chain now clears with ``start``, and the model bench's back-to-back run at every code lost
-no edge at the five sign-off corners. The highest code at any crossing is 12 (fs_hot_high_rc) and
+launch chain now clears with ``start``, and the model bench's back-to-back trials, whose path
+resets through every code from 1 to 15 with an access in the next cycle, lost no edge at the five
+sign-off corners. The highest code at any crossing is 12 (fs_hot_high_rc) and
 every carried code read at ss_cold is 11 or less; every March run, with an access every cycle, read
 all 320 bits. Back-to-back accesses at codes above those found here have not been run at the
 crossings.

@@ -285,11 +285,11 @@ deck and netgen LVS.
 Known limits
 ------------
 
-* Every code from 0 to 15 recovers within one 10 ns cycle at every sign-off corner: the model
-  bench runs a trial at each code, two reads and a write back to back and counts no lost clock
-  edge (own row ``back_to_back_lost``). At ss_cold the self-timed path is reset about 1.1 ns
-  before the next edge at code 12 (see the note on cycle recovery at high codes). A faster clock
-  than 100 MHz has not been simulated.
+* An access at any code is over within one 10 ns cycle at every sign-off corner: the model bench
+  runs a trial at each code back to back, so the path resets through every code from 1 to 15 with
+  an access in the next cycle, and counts no lost clock edge (own row ``back_to_back_lost``). At
+  ss_cold the reset through code 15 ends about 1.0 ns before the next edge (see the note on cycle
+  recovery at high codes). A faster clock than 100 MHz has not been simulated.
 * A code calibrated at 1.98 V, 105 C and then read at 1.62 V, -40 C without a new calibration kept
   107.1 mV of split in the weakest of eight samples at ss (crossing runs, far-bit top, slice and
   replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of

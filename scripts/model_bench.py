@@ -153,8 +153,10 @@ def map_counts(path=MAP):
 # PATH RUN
 # A trial at every code, then a read, a write and a read with the code at READ_CODE. The detector
 # latch is cleared across each launch edge and sampled just before the next one, as the
-# calibration logic samples it. Trials, reads and the write run back to back, one a cycle, so the
-# run also shows that an access at every code has reset its path before the next edge.
+# calibration logic samples it. The trials run back to back, one a cycle, and each code is set half
+# a cycle before its edge, so a trial's path resets through the next trial's code: the run shows
+# that the reset at every code from 1 to 15 ends before the next edge. After one idle cycle the
+# read, the write and the read run one a cycle too.
 TRIAL_CODES = list(range(16))
 TRIAL_EDGES = [1 + k for k in range(len(TRIAL_CODES))]
 READ_EDGES = [TRIAL_EDGES[-1] + 2, TRIAL_EDGES[-1] + 4]

@@ -94,8 +94,8 @@ made by `scripts/datasheet.py` from the same runs (`make datasheet`).
 
 The calibrated code lies between 4 and 13 over the split samples of run A: 4 to 7 at tt and
 sf_cold, 7 to 11 at ss_cold, 6 to 9 at ff_hot and 8 to 13 at fs_hot, so at least two codes stay
-spare at each end at every corner and sample, and every code recovers within a cycle (own row
-`back_to_back_lost`). The open rows, with their measured figures and reasons, are
+spare at each end at every corner and sample. The path resets within a cycle at every code, with
+an access in the next cycle (own row `back_to_back_lost`). The open rows, with their measured figures and reasons, are
 in `signoff/pending`.
 
 ## Ports

@@ -37,23 +37,29 @@ wordline's enable (`start` or `start_d`) with it, instead of after the whole cha
 are closed by the kill before `act` falls, so nothing else waits for `start_d`. Its rise is the
 chain's as before, one gate type changed.
 
-The model bench's path run now has no idle cycle: its sixteen trials, two reads and a write run one
-a cycle, and it prints `lost_accesses`, the clock edges at which `act` did not rise. The own row
-`back_to_back_lost` holds it at 0 at every corner. At ss_cold (`signoff sim` of the model bench,
-schematic control and delay line, extracted replica cell array):
+The model bench's path run now has no idle cycle between its sixteen trials, which run one a cycle
+at codes 0 to 15, and after one idle cycle it runs a read, a write and a read at code 8, one a
+cycle. It prints `lost_accesses`, the clock edges at which `act` did not rise, and the own row
+`back_to_back_lost` holds it at 0 at every corner. The bench sets each trial's code half a cycle
+before its edge, so a trial's reset runs through the delay line at the next trial's code: the
+reset at every code from 1 to 15 is followed by an access in the next cycle. At ss_cold (`signoff
+sim` of the model bench, schematic control and delay line, extracted replica cell array):
 
-| Event, ns after the trial's edge | code 11 | code 12 | code 15 |
+| Event, ns after the trial's edge | trial at 12 | trial at 13 | trial at 14 |
 |---|---|---|---|
-| `act` falls | 4.55 | 4.58 | 4.67 |
-| `start` falls | 4.78 | 4.81 | 4.91 |
-| timing wordline falls | 6.38 | 6.42 | 6.50 |
-| delay line output falls | 7.30 | 7.36 | 7.04 |
-| detector strobe falls (the four gates passed) | 8.85 | 8.90 | 8.57 |
+| code while the path resets | 13 | 14 | 15 |
+| `act` falls | 4.58 | 4.62 | 4.65 |
+| `start` falls | 4.81 | 4.85 | 4.88 |
+| timing wordline falls | 6.42 | 6.45 | 6.48 |
+| delay line output falls | 7.36 | 7.42 | 7.47 |
+| detector strobe falls (the four gates passed) | 8.90 | 8.95 | 9.03 |
 | next clock edge | 10.06 | 10.06 | 10.06 |
+| next `act` rises | 10.54 | 10.54 | 10.54 |
 
-The timing wordline now falls 1.6 ns after `start` in place of 3.3 ns after `act`, and the path is
-reset about 1.1 ns before the next edge at code 12, where it was not reset at all. lost_accesses was
-0 at ss_cold, with every code from 0 to 15 back to back.
+The timing wordline now falls 1.6 ns after `start` in place of 3.3 ns after `act`, and the longest
+reset, through code 15, ends about 1.0 ns before the next edge. lost_accesses was 0 at all five
+sign-off corners. The trial at code 15 has no access after it, so its own rise through code 15 is
+followed by an idle cycle; it ends `act` about 0.02 ns later than the trial at 14 does.
 
 ## A sample that failed at code 11
 
