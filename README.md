@@ -83,10 +83,9 @@ The runs:
 - B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
   replica.
 
-`signoff run --release` passed on both configurations on 2026-12-25, one change earlier, before
-the idle pass gates of the tops were modelled as the cell's device repeated (see the note on lumped
-pass gates). Its least split a corner differed from the run above by at most 11 mV and its access
-by at most 10 ps.
+`signoff run --release` passed on both configurations on 2026-12-26 on a clean clone of the design
+as landed (one commit after run A's, with document text alone changed), and every worst figure of
+its spec table was the same as run A's.
 
 The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source, the standby
 current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
