@@ -83,9 +83,9 @@ The runs:
 - B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
   replica.
 
-`signoff run --release` passed on both configurations on 2026-12-26 on a clean clone of the design
-as landed (one commit after run A's, with document text alone changed), and every worst figure of
-its spec table was the same as run A's.
+`signoff run --release` passed on both configurations on 2026-12-26 on a clean clone three commits
+after run A's (documents, the generated model parameters and the datasheet and crossings scripts
+changed, no circuit or bench), and every worst figure of its spec table was the same as run A's.
 
 The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source, the standby
 current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
