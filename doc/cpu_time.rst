@@ -93,8 +93,10 @@ Split of the wall time by phase
 
 The spec check runs its benches in the order of the rows, the specification's first, so the five
 March runs start only when the access and split runs have taken their cores, 13.4 minutes in, and
-then set the end of the check. Three clean-clone runs of the last two designs took 44 min 30 s,
-46 min 23 s and 45 min 46 s, with March starting 13.2 to 14.7 minutes in each time. Two earlier
+then set the end of the check. Four clean-clone runs of the last two designs took 44 min 30 s,
+46 min 23 s, 45 min 46 s and 49 min 46 s, with March starting 13.2 to 16.5 minutes in. The last, on
+the final commit of the landed design, gave the same figures as the run above in 307 CPU minutes
+against 279, on the same kind of machine. Two earlier
 ``.ci/run`` runs, before the model and the flow came in, took 55 and 63 minutes, with March at 30.3
 and 34.5 minutes, so the machine's speed alone moves a whole run by 15 % or more.
 

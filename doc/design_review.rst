@@ -91,8 +91,8 @@ First round
      - Whole-macro top with five driven rows and the others reduced to decoder load. Access and
        split on a far-bit top. Cells that no bench accesses are lumped loads, and each bit's data
        register sits in the top beside its write driver, so the far-bit top carries one.
-     - CPU-time table in ``doc/cpu_time.rst`` from a whole ``.ci/run``: 44 min 30 s, 46 min 23 s
-       and 45 min 46 s of wall time on eight cores in three clean-clone runs, against 45
+     - CPU-time table in ``doc/cpu_time.rst`` from a whole ``.ci/run``: 44 min 30 s, 46 min 23 s,
+       45 min 46 s and 49 min 46 s of wall time on eight cores in four clean-clone runs, against 45
        (``cpu_budget``).
 
 Second round

@@ -194,8 +194,8 @@ Two commands set up and check a fresh machine, from the repository's root. `make
 ten minutes (403 s with an empty home directory on a shared 8-core machine, schematic at tt).
 `make test` takes about 45 minutes on eight cores, nearly all of it in `signoff run` (44 min 30 s
 and 46 min 23 s of wall time for two runs of `.ci/run` on clean clones of the design before the
-launch chain's change, 45 min 46 s for one of the design as landed, and up to an hour on a slower
-machine).
+launch chain's change, 45 min 46 s and 49 min 46 s for two of the design as landed, and up to an
+hour on a slower machine).
 
 ```
 make demo     # calibrate, write and read back at tt on the whole macro, then print every access
