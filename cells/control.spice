@@ -58,7 +58,7 @@ Xl6 start_l5 vss vss vdd vdd start_l6 sky130_fd_sc_hd__dlygate4sd1_1
 Xl7 start_l6 vss vss vdd vdd start_l7 sky130_fd_sc_hd__dlygate4sd1_1
 Xl8 start_l7 vss vss vdd vdd start_l8 sky130_fd_sc_hd__buf_2
 Xl9 start_l8 vss vss vdd vdd start_l9 sky130_fd_sc_hd__buf_2
-Xl10 start_l9 start vss vss vdd vdd start_d sky130_fd_sc_hd__and2_1    $ clears start_d as start falls
+Xl10 start_l9 start vss vss vdd vdd start_d sky130_fd_sc_hd__and2_1    $ clears start_d as start falls; the smallest and2, as the buf_1 it replaced
 Xwt start start_d vss vss vdd vdd tw_en sky130_fd_sc_hd__or2_2
 
 * SENSE ENABLE SPLIT

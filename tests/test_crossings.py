@@ -258,7 +258,7 @@ def test_table(tmp_path):
 
 def test_table_rows_keep_the_order_of_the_table():
     rows = crossings.table_rows(CASE / "table.md")
-    lines = [line for line in (CASE / "table.md").read_text().splitlines()[2:]]
+    lines = (CASE / "table.md").read_text().splitlines()[2:]
     assert [cells[0] for cells in rows] == [line.strip().strip("|").split("|")[0].strip() for line in lines]
     assert all(len(cells) == 8 for cells in rows)
 

@@ -100,8 +100,8 @@ def test_lost_accesses_counts_edges_that_start_no_access():
 
 def test_lost_accesses_fails_on_a_short_run():
     waves = act_wave()
-    times, values = waves["xctl.act"]
-    short = {"xctl.act": ([t for t in times if t < 150 * NS], values[:len([t for t in times if t < 150 * NS])])}
+    kept = [(t, v) for t, v in zip(*waves["xctl.act"]) if t < 150 * NS]
+    short = {"xctl.act": ([t for t, _ in kept], [v for _, v in kept])}
     with pytest.raises(bench.BenchError):
         bench.lost_accesses(short, 1.8)
 
