@@ -52,7 +52,8 @@ Ports
      - high once calibration is done, and accesses are ignored while it is low
    * - cal_fail
      - out
-     - high when the detector fired at code 0 or never, and the code is then held at 15
+     - high when the detector fired at code 0, first fired at code 15, or never fired, and the code
+       is then held at 15
    * - trim[3:0]
      - out
      - the calibrated sense-enable code
@@ -147,7 +148,8 @@ The array's leakage at ff, 1.98 V, 105 C is 848 nA, against 1884 nA for the same
 of lvt cells alone, a saving of 55.0 %. Both figures weight one schematic cell of each flavour,
 written and then held with its wordline low, by the number of cells in the map. The leakage bench
 runs at ff_hot alone, and the model bench repeats the cell runs at every corner for the model's
-leakage parameters (plot below). At tt the array leaks 24.5 nA.
+leakage parameters (plot below). At tt the array leaks 24.5 nA at the simulator's default gmin
+(1e-12 S), which sets most of that figure.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +176,8 @@ Standby current
 
 With the clock stopped low, every input held low and rst_n low, the whole macro draws the
 currents below from vdd. The standby bench takes them from a transient on the whole top, averaged
-over 20 ns to 30 ns. It adds the supply current of one schematic cell of each flavour and state
+over 20 ns to 30 ns, before the top has settled after the supply ramp, so the figures are upper
+bounds, the tt figure by several times. It adds the supply current of one schematic cell of each flavour and state
 for the 1,984 cells that the top holds only as loads (their bitline leakage is in the top's lumped
 pass gates), and one deselected wordline driver for the 59 rows that the top holds without one.
 

@@ -109,7 +109,7 @@ in `signoff/pending`.
 | din[7:0] | in | write data |
 | dout[7:0] | out | read data, held until the next read |
 | ready | out | calibration done; accesses are ignored while it is low |
-| cal_fail | out | the detector fired at code 0 or never; the code is then held at 15 |
+| cal_fail | out | high when the detector fired at code 0, first fired at code 15, or never fired; the code is then held at 15 |
 | trim[3:0] | out | the calibrated sense-enable code |
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
