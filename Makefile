@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/tsuru_buffer.toml
 JOBS    ?= $(shell nproc)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %_shared.toml,$(wildcard signoff/*.toml))
 
 .PHONY: demo test pytest signoff gds picture tables map tops benches fsm flow model-params pending clean
 

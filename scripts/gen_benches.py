@@ -55,6 +55,10 @@ BENCHES = {
     "access": dict(top="far_bit", bits=[7], ops=[("W", FAR, 0x00), ("R", FAR, 0x00), ("W", FAR, 0xFF), ("R", FAR, 0xFF),
                                                  ("W", FAR, 0x00), ("R", FAR, 0x00)]),
     "split": dict(top="far_bit", bits=[7], ops=[("W", FAR, 0x00), ("R", FAR, 0x00), ("W", FAR, 0xFF), ("R", FAR, 0xFF)]),
+    # every write flips the cell it writes, and column 30 is written between reads of column 31
+    "far_write": dict(top="far_bit", bits=[7], ops=[("W", FAR, 0xFF), ("R", FAR, 0xFF), ("W", FAR, 0x00), ("R", FAR, 0x00),
+                                                    ("W", FAR - 1, 0xFF), ("R", FAR - 1, 0xFF), ("R", FAR, 0x00),
+                                                    ("W", FAR, 0xFF), ("R", FAR, 0xFF)]),
 }
 
 
@@ -171,6 +175,14 @@ class Plan:
             if self.name == "split":
                 at = f"when v(xdut.sae)=0.5*vdd rise=1 {window}"
                 lines += [f"meas tran dp{number} find v(xdut.dl7_s) {at}", f"meas tran dn{number} find v(xdut.dlb7_s) {at}"]
+        if self.name == "far_write":
+            # the far cell's wordline in each write: its peak and its time above half supply
+            for number, index in enumerate(i for i, op in enumerate(self.ops) if op[0] == "W"):
+                t_edge = edge(self.first + index)
+                window = f"from={t_edge}n to={t_edge + PERIOD / 2}n"
+                lines += [f"meas tran wl_peak{number} max v(xdut.wl63_31) {window}",
+                          f"meas tran wl_up{number} when v(xdut.wl63_31)=0.5*vdd rise=1 {window}",
+                          f"meas tran wl_down{number} when v(xdut.wl63_31)=0.5*vdd fall=1 {window}"]
         if self.name == "power":
             lines.append(f"meas tran i_avg avg i(vmacro) from={edge(self.first + 2)}n to={edge(self.first + len(self.ops))}n")
         waves = ["v(xdut.start)", "v(xdut.rwl_en)", *(f"v(xdut.code{i})" for i in range(4))]

@@ -115,12 +115,18 @@ def test_limits_copy_adds_the_crossings():
     # slow NMOS with light wires, fast NMOS with heavy ones
     assert corners["sf_cold_low_rc"]["res"] == "low" and corners["sf_cold_low_rc"]["params"]["wire_c"] == 0.81
     assert corners["fs_hot_high_rc"]["cap"] == "high" and corners["fs_hot_high_rc"]["params"]["wire_c"] == 1.19
+    # slow gates with light wires, fast gates with heavy ones
+    assert corners["ss_cold_low_rc"]["process"] == "ss" and corners["ss_cold_low_rc"]["res"] == "low"
+    assert corners["ss_cold_low_rc"]["temp"] == -40 and corners["ss_cold_low_rc"]["params"]["wire_c"] == 0.81
+    assert corners["ff_hot_high_rc"]["process"] == "ff" and corners["ff_hot_high_rc"]["cap"] == "high"
 
 
 def test_config_copy_points_at_the_limits_copy():
     project = (ROOT / "signoff" / "tsuru_buffer.toml").read_text()
     config = tomllib.loads(crossings.config_text(project, "build/crossings"))
-    assert config["include"] == "build/crossings/tsuru_buffer.limits.toml"
+    assert config["include"] == ["signoff/tsuru_shared.toml", "build/crossings/tsuru_buffer.limits.toml"]
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["far_write_bits_wrong"]["figure"] == "far_write.bits_wrong" and rows["far_write_bits_wrong"]["max"] == 0
     carried = [bench["name"] for bench in config["bench"] if bench["name"].startswith("carry_")]
     assert carried == [crossings.carry_name(source, target) for source, target in crossings.CARRIES]
     with pytest.raises(crossings.CrossingError):

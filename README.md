@@ -220,8 +220,13 @@ NumPy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow scr
 `$FLOW_HOME` (the machine's own, in /opt/orfs/flow), and `signoff`, the sign-off command.
 `.ci/run` installs the programs with apt where they are missing. `make datasheet` also needs
 matplotlib, which it installs into the user's site when missing. `signoff run` judges every row of
-`signoff/tsuru_buffer.toml` and `signoff/tsuru_core.toml`, and its last line is the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+`signoff/tsuru_buffer.toml`, `signoff/tsuru_core.toml` and `signoff/tsuru_crossing.toml`, and its
+last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`. The three configurations share their netlists and simulator
+settings through `signoff/tsuru_shared.toml`, which is not a configuration of its own.
+`signoff/tsuru_crossing.toml` holds one corner beyond the five locked ones (ss, 1.62 V, -40 C with
+the kit's low resistor and capacitor corners and light wires) and the far cell's write and read
+back there.
 
 ```
 make pytest   # the pytest tests alone, in seconds
