@@ -25,13 +25,13 @@ Xgb go_src vss vss vdd vdd go sky130_fd_sc_hd__buf_2
 * loaded as in the tops: the delay line's start input in a read, and the echo buffer
 Xrg go vdd vss vss vdd_rep_gate vdd_rep_gate rwl_en sky130_fd_sc_hd__and2_2
 Xrwl rwl_en rwl vdd_rep vss replica_wordline
-Xrdl rwl vss vss vss vss vss rsae rsae_max vdd vss delay_line
+Xrdl rwl vss vss vss vss vss rsae rwrite_end vdd vss delay_line
 Xrec rwl vss vss vdd vdd recho sky130_fd_sc_hd__buf_1
 
 * TIMING WORDLINE
 Xtg go vdd vss vss vdd_tim_gate vdd_tim_gate tw_en sky130_fd_sc_hd__and2_2
 Xtwl tw_en twl vdd_tim vss timing_wordline
-Xtdl twl vss vss vss vss vss tsae tsae_max vdd vss delay_line
+Xtdl twl vss vss vss vss vss tsae twrite_end vdd vss delay_line
 Xtec twl vss vss vdd vdd techo sky130_fd_sc_hd__buf_1
 
 * REFERENCES

@@ -1,6 +1,6 @@
-.subckt control clk ce we a0 a1 a2 a3 a4 a5 a6 a7 ready rep_go sae_raw sae_max
+.subckt control clk ce we a0 a1 a2 a3 a4 a5 a6 a7 ready rep_go sae_raw write_end
 + ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en wmode vdd vss
++ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en write_start vdd vss
 * CLOCK
 Xck clk ckb vdd vss driver wn1=0.84 wp1=2.0 wn2=3.36 wp2=8.0    $ clkbuf_8 sizes
 
@@ -36,19 +36,18 @@ Xwr start_d trial live vss vss vdd vdd rwl_en sky130_fd_sc_hd__and3_2
 
 * WORDLINE KILL
 * In reads and trials the delay line's output closes the wordlines, so the bitlines stop where
-* the split is sensed. A write closes them at the longest tap, so write time does not follow the
-* code and the half-selected columns stop early too.
-Xkl sae_raw sae_max wmode vss vss vdd vdd live sky130_fd_sc_hd__mux2i_1
+* the split is sensed. A write closes them at the delay line's write tap, so write time does not
+* follow the code and the half-selected columns stop early too.
+Xkl sae_raw write_end wmode vss vss vdd vdd live sky130_fd_sc_hd__mux2i_1
 
 * WORDLINE LAUNCH
 * The timing wordline leaves at once and starts the delay line, while the array and replica
 * wordlines wait for the chain below. The delay line then times bitline development alone, from
 * the far cell's wordline arriving to the kill. The chain's length sets where in the delay line's
-* range the calibrated codes fall, and the write wordline, which ends at the longest tap, shortens
-* by the same time. The chain's last gate is an and2 with start, so start_d falls one gate after
-* start and the timing wordline with it: the wordlines are already closed by the kill then. Waiting
-* for the fall to run the whole chain kept the delay line and sense enable high past the next edge
-* at ss_cold from code 12 up, and that edge then started no access.
+* range the calibrated codes fall. The chain's last gate is an and2 with start, so start_d falls
+* one gate after start and the timing wordline with it: the wordlines are already closed by the
+* kill then. Waiting for the fall to run the whole chain kept the delay line and sense enable high
+* past the next edge at ss_cold from code 12 up, and that edge then started no access.
 Xl1 start start_b vdd vss driver
 Xl2 start_b vdd vss vss vdd vdd start_g sky130_fd_sc_hd__and2_1
 Xl3 start_g start_8 vdd vss driver wn1=1.95 wp1=3.0 wn2=5.2 wp2=8.0
@@ -60,6 +59,16 @@ Xl8 start_l7 vss vss vdd vdd start_l8 sky130_fd_sc_hd__buf_2
 Xl9 start_l8 vss vss vdd vdd start_l9 sky130_fd_sc_hd__buf_2
 Xl10 start_l9 start vss vss vdd vdd start_d sky130_fd_sc_hd__and2_1    $ clears start_d as start falls; the smallest and2, as the buf_1 it replaced
 Xwt start start_d vss vss vdd vdd tw_en sky130_fd_sc_hd__or2_2
+
+* WRITE START
+* The write tap starts at the later of the timing wordline's arrival and one gate after the
+* chain's end. Started by the timing wordline alone it lost the chain's delay, and with slow gates
+* and light wires the far cell's write wordline peaked at 0.9 V (far_write bench at ss, 1.62 V,
+* -40 C, low res and cap). The extra gate adds most where the row path's gates eat most of the
+* pulse: 80 ps above half supply at the far cell there, 15 ps at tt. The buffer repeats the
+* chain's last gate from its input, so start_d, which times reads, carries no more load.
+Xwd start_l9 vss vss vdd vdd start_w sky130_fd_sc_hd__buf_1    $ the smallest buffer, about the chain's and2_1
+Xws start_w wmode vss vss vdd vdd write_start sky130_fd_sc_hd__and2_1    $ the smallest and2, the one gate of delay
 
 * SENSE ENABLE SPLIT
 * Sense enable waits four delay gates after the wordline kill, so it comes as the far end of the
@@ -79,9 +88,9 @@ Xdg sae_b trial vss vss vdd vdd strobe_g sky130_fd_sc_hd__and2_1
 Xdb strobe_g strobe vdd vss driver wn1=1.95 wp1=3.0 wn2=5.2 wp2=8.0
 
 * ACCESS END
-* a write holds its wordline to the longest tap, so write time does not follow the trim code
+* a write ends at the write tap, so write time does not follow the trim code
 Xwm we_q ntrial vss vss vdd vdd wmode sky130_fd_sc_hd__and2_1
-Xdm sae_b sae_max wmode vss vss vdd vdd done sky130_fd_sc_hd__mux2_1
+Xdm sae_b write_end wmode vss vss vdd vdd done sky130_fd_sc_hd__mux2_1
 Xdn done vss vss vdd vdd done_n sky130_fd_sc_hd__inv_1
 
 * WRITE ENABLE

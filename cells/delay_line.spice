@@ -1,4 +1,4 @@
-.subckt delay_line start write code0 code1 code2 code3 sae sae_max vdd vss
+.subckt delay_line start write code0 code1 code2 code3 sae write_end vdd vss
 * CODE INVERTERS
 Xi0 code0 vss vss vdd vdd cn0 sky130_fd_sc_hd__inv_1
 Xi1 code1 vss vss vdd vdd cn1 sky130_fd_sc_hd__inv_1
@@ -18,16 +18,16 @@ Xc3 x code3 cn3 vdd vss delay_load_8
 XIN sae x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ light on the node, drives one buf_4
 XIP sae x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* LONGEST TAP
-* a second stage with a fixed load for the write pulse, which never depends on the code;
-* it discharges in writes only
+* WRITE TAP
+* A second stage with a fixed load ends the write pulse, which never depends on the code. It
+* discharges in writes only, once both start and write are high.
 XPRM xm start vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94    $ restores the heavy node within 0.3 ns
 XNSM xm start nm0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
 XNWM nm0 write nm1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97
 Xstm nm1 vdd vss starved_stack
-XCM vss xm vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58    $ sets the write wordline's length; grown with the launch chain
-XINM sae_max xm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIPM sae_max xm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCM vss xm vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58    $ sets the write wordline's length
+XINM write_end xm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPM write_end xm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt starved_stack top vdd vss

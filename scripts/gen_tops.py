@@ -97,9 +97,9 @@ class Top:
     def logic(self):
         return [
             "* CONTROL AND CALIBRATION",
-            "Xcontrol clk ce we addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 ready_b rep_go_b sae_raw sae_max",
+            "Xcontrol clk ce we addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 ready_b rep_go_b sae_raw write_end",
             "+ ra2 ra3 ra4 ra5 ra6 ra7 ckb start wl_en_arr rwl_en pre_n",
-            "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en wmode vdd vss control",
+            "+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wen sae strobe twl tw_en write_start vdd vss control",
             "Xfsm clk rst_n fire code0_i code1_i code2_i code3_i rep_go_i clear_i div_en_i ready_i cal_fail_i vdd vss cal_fsm_cosim",
             *(f"Xfb{i} code{i}_i vss vss vdd vdd code{i} sky130_fd_sc_hd__buf_2" for i in range(4)),
             *(f"Xtb{i} code{i} vss vss vdd vdd trim{i} sky130_fd_sc_hd__buf_2" for i in range(4)),
@@ -110,7 +110,7 @@ class Top:
             "Xfrp ready_b vss vss vdd vdd ready sky130_fd_sc_hd__buf_2",
             "Xfcf cal_fail_i vss vss vdd vdd cal_fail sky130_fd_sc_hd__buf_2",
             "Xtwl tw_en twl vdd vss timing_wordline",
-            "Xdelay twl wmode code0 code1 code2 code3 sae_raw sae_max vdd vss delay_line",
+            "Xdelay twl write_start code0 code1 code2 code3 sae_raw write_end vdd vss delay_line",
             "",
         ]
 
