@@ -12,9 +12,11 @@ other. The runs are outside CI and are started with ``make crossings``.
 Crossing corners
 ----------------
 
-The ss and ff crossings keep their process's own passives, as ss_cold and ff_hot do. The sf and fs
-crossings swap the usual pairing by the NMOS, because the cells and the starving stacks are NMOS:
-slow NMOS gets light wires and fast NMOS gets heavy ones.
+The crossings of supply and temperature at ss and ff keep their process's own passives, as ss_cold
+and ff_hot do. Four more set the passives against the transistors: slow NMOS (ss_cold and sf_cold)
+gets light wires and fast NMOS (ff_hot and fs_hot) gets heavy ones, because the cells and the
+starving stacks are NMOS. Slow gates with light wires bring the timing wordline early against the
+launch chain, and fast gates with heavy wires bring it late.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +56,13 @@ slow NMOS gets light wires and fast NMOS gets heavy ones.
      - low
      - 0.81
      - fast devices cold at high supply
+   * - ss_cold_low_rc
+     - ss
+     - 1.62
+     - -40
+     - low
+     - 0.81
+     - ss_cold with light wires
    * - sf_cold_low_rc
      - sf
      - 1.62
@@ -68,13 +77,20 @@ slow NMOS gets light wires and fast NMOS gets heavy ones.
      - high
      - 1.19
      - fs_hot with heavy wires
+   * - ff_hot_high_rc
+     - ff
+     - 1.98
+     - 105
+     - high
+     - 1.19
+     - ff_hot with heavy wires
 
 How the runs are made
 ---------------------
 
 ``scripts/crossings.py`` writes a scratch configuration under ``build/crossings/``. It is a copy of
-the project's configuration whose include points at a copy of the locked limits with the six corners
-above added. The copy is never locked and CI never reads it. Every run is one ``signoff sim`` of one
+the project's configuration whose include points at a copy of the locked limits with the eight
+corners above added. The copy is never locked and CI never reads it. Every run is one ``signoff sim`` of one
 bench at one corner, on two cores, so the rows of the configuration are judged at that corner with
 their own limits. Four runs go at once, the March runs first, and a carried read starts when the
 split run that calibrates its code has ended. The split bench runs its 8 mismatch samples and the SNM bench its 30 samples at
@@ -84,10 +100,12 @@ digest of ``cells``, ``array``, ``rtl``, ``benches`` and ``layout``) and every f
 
 The benches run at these corners:
 
-* ``delay_line`` at all six crossings
-* ``split`` at all six crossings, and at ss_cold for the carried code
-* ``march`` at ss_hot, ff_hot_low_vdd, ff_cold, sf_cold_low_rc and fs_hot_high_rc
-* ``replica_ratio`` and ``snm`` at the two crossings with swapped passives
+* ``delay_line`` at all eight crossings
+* ``split`` at all eight crossings, and at ss_cold for the carried code
+* ``march`` at every crossing but ss_hot_high_vdd
+* ``far_write`` at ss_cold_low_rc and ff_hot_high_rc, judged by a row of the scratch configuration
+  that no far-cell bit reads back wrong
+* ``replica_ratio`` and ``snm`` at sf_cold_low_rc and fs_hot_high_rc
 
 Carried code
 ------------

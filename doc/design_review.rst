@@ -209,3 +209,22 @@ circuit's measured figures, and the lvtn rule in the installed Magic technology 
        the model was built (0.2 % at tt).
      - Model bench at every corner (``model.access_error_pct``, row ``model_access_error``), and
        the own row ``model_read_access`` at ss_cold.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - With slow gates and light wires the write tap followed the early timing wordline, and 2 of
+       5 far-cell bits read wrong.
+     - high
+     - The write tap waits one gate past the launch chain too.
+     - Own row ``far_write_low_rc``.

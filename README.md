@@ -126,7 +126,9 @@ enable follows the kill through four delay gates, so it comes as the far end of 
 ends, the launch chain's last gate clears with `start`, so the timing wordline, the delay line and
 sense enable reset at once and an access at any code is over before the next edge. Sense enable
 fires the eight sense amplifiers in a read cycle only, through a read gate. A write closes its
-wordline at the delay line's longest tap, so write time does not follow the code, and write enable
+wordline at the delay line's write tap, a starved stage with a fixed load that starts once the
+timing wordline has arrived and one gate has passed after the launch chain's end. Write time
+therefore follows neither the code nor the speed of the wires against the gates, and write enable
 ends with the access, before precharge.
 
 The replica column's four lvt cells discharge a node that copies each part of the array's sensed
