@@ -7,6 +7,12 @@ not oversubscribed. The figures below are from ``.ci/run`` on a clean clone of t
 machine that ran nothing else, on 2026-12-26. Each run's time is taken from the times at which its
 deck and its last file were written.
 
+Memory sets how many runs may go at once. A March or function run of the whole top holds about
+1.75 GB and a far-bit run about 1.2 GB (resident size read with ``ps`` during a run on
+2026-12-27), so the spec check's eight runs at once need up to about 14 GB. Seven March runs
+and four far-bit runs of the crossing runs, started beside ``.ci/run`` on a machine with 24 GB,
+made the kernel end four of its March runs for want of memory.
+
 .. list-table::
    :header-rows: 1
 
@@ -99,6 +105,20 @@ the final commit of the landed design, gave the same figures as the run above in
 against 279, on the same kind of machine. Two earlier
 ``.ci/run`` runs, before the model and the flow came in, took 55 and 63 minutes, with March at 30.3
 and 34.5 minutes, so the machine's speed alone moves a whole run by 15 % or more.
+
+A run on a slower machine
+-------------------------
+
+``.ci/run`` on a clean clone of the design with the write tap's change (two more control gates and
+the far-cell write row of ``signoff/tsuru_crossing.toml``), with an empty home directory on an
+8-core machine, took 1 h 50 min 50 s of wall time and 669 CPU minutes on 2026-12-27. Signoff's spec
+check of ``signoff/tsuru_buffer.toml`` took 5332 s, its fault runs 570 s,
+``signoff/tsuru_core.toml`` about 2.6 minutes and ``signoff/tsuru_crossing.toml`` (one far-cell
+write run) 583 s. The March runs started 31 minutes in and took 47 to 57 minutes each (ss_cold the
+longest), against 21.1 to 25.7 minutes in the run above, so that machine took about 2.2 times as
+long a run. Crossing runs went beside it at a lower priority (nice 19 for the first 105 minutes,
+then nice 5), so ``.ci/run`` had the cores first; its CPU minutes count its own processes alone.
+Every row met the same limits as in the run above, and all three configurations gave SIGNOFF PASS.
 
 What was cut
 ------------

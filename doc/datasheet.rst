@@ -110,10 +110,10 @@ the rising edge, and dout changes one access time later. A write leaves dout as 
      - Value
      - Source
    * - Clock to dout, read (t_access), worst corner
-     - 4.69 ns (ss_cold)
+     - 4.71 ns (ss_cold)
      - far-bit top, slice extracted
    * - Clock to dout at tt
-     - 2.91 ns
+     - 2.94 ns
      - far-bit top, slice extracted
    * - Cycle time
      - 10 ns
@@ -208,10 +208,10 @@ low-leakage or power-gated periphery, and retention at a reduced supply is later
 Energy
 ------
 
-The average power at 100 MHz with reads and writes alternating is 0.728 mW at tt (power bench,
+The average power at 100 MHz with reads and writes alternating is 0.737 mW at tt (power bench,
 whole top, schematic), against 0.8 mW allowed. The model's energy an access, summed from its block
-runs at each corner, is below. At tt a read takes 6.78 pJ and a write 8.45 pJ, whose mean, 7.62 pJ
-a cycle, is 5 % above the power bench's 7.28 pJ.
+runs at each corner, is below. At tt a read takes 6.93 pJ and a write 8.59 pJ, whose mean, 7.76 pJ
+a cycle, is 5 % above the power bench's 7.37 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -220,19 +220,19 @@ a cycle, is 5 % above the power bench's 7.28 pJ.
      - Read (pJ)
      - Write (pJ)
    * - tt
-     - 6.78
-     - 8.45
+     - 6.93
+     - 8.59
    * - ss_cold
-     - 5.46
-     - 6.76
+     - 5.57
+     - 6.86
    * - ff_hot
-     - 8.41
-     - 10.53
+     - 8.32
+     - 10.50
    * - sf_cold
-     - 5.20
-     - 6.33
+     - 5.14
+     - 6.32
    * - fs_hot
-     - 5.72
+     - 5.69
      - 7.35
 
 .. image:: plots/energy_by_corner.png
@@ -256,23 +256,26 @@ extracted) are:
      - Codes
      - Least split over the samples
    * - tt
-     - 4 to 7
-     - 211 mV
-   * - ss_cold
-     - 7 to 11
-     - 224 mV
-   * - ff_hot
-     - 6 to 9
-     - 255 mV
-   * - sf_cold
-     - 4 to 7
-     - 207 mV
-   * - fs_hot
-     - 8 to 13
+     - 4 to 9
      - 199 mV
+   * - ss_cold
+     - 5 to 13
+     - 153 mV
+   * - ff_hot
+     - 5 to 10
+     - 219 mV
+   * - sf_cold
+     - 3 to 8
+     - 161 mV
+   * - fs_hot
+     - 7 to 15
+     - 164 mV
 
-Every corner and sample keeps at least two codes spare at each end of the 0 to 15 range, and no
-calibration failed. The logic raises ready 15 cycles after the release of rst_n at every corner.
+No calibration failed. One mismatch sample (sample 2) calibrates to the highest code at every
+corner, and at fs_hot it took code 15, the top of the range: with cal_fail low, its detector first
+fired at code 14, one guard step below. It kept 318 mV of split. Every other corner and sample keeps at least two codes spare at each
+end of the 0 to 15 range. The logic raises ready 15 cycles after the release of rst_n at every
+corner.
 
 .. image:: plots/codes_by_corner.png
 
@@ -297,7 +300,12 @@ Known limits
   107.1 mV of split in the weakest of eight samples at ss (crossing runs, far-bit top, slice and
   replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of
   supply and temperature of that size; the accesses wait for ready, 15 cycles.
+* The calibrated code reached 15, the top of the range, in 1 of the 40 split samples of the
+  sign-off run (fs_hot, see Calibration), and in the same sample at ss, 1.62 V, -40 C with low res
+  and cap (crossing runs note), but in none of 160 further samples at the sign-off corners (32 a
+  corner, seed 101, outside sign-off). A die whose detector fires first at code 15 or never raises cal_fail and
+  holds code 15, the longest sense delay.
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),
-  whose read access is within 1.03 % of the far-bit top at every corner.
+  whose read access is within 1.07 % of the far-bit top at every corner.

@@ -68,8 +68,9 @@ def specs(config):
     config = pathlib.Path(config)
     data = tomllib.loads(config.read_text())
     found = {}
-    if "include" in data:
-        found.update(specs(data["include"]))
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        found.update(specs(path))
     for spec in data.get("spec", []):
         found[spec["name"]] = (spec.get("about", spec["name"]), spec["figure"])
     return found

@@ -150,3 +150,19 @@ def test_logic_rows_say_where_they_ran(tmp_path, monkeypatch):
                                                 "| Hold slack | at least 0 | 0.11 | ns | tt | 0.11 | 0.11 | met |\n")
     text = datasheet.rows_table([(config, tmp_path)], "test run")
     assert "     - slow and fast Liberty\n     - OpenROAD flow\n     - met" in text
+
+
+def test_specs_of_an_include_list(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    single = datasheet.specs(CASE / "config.toml")
+    config = tmp_path / "config.toml"
+    shared = tmp_path / "shared.toml"
+    shared.write_text('[[spec]]\nname = "far_write_low_rc"\nabout = "Far bits wrong"\nfigure = "far_write.bits_wrong"\n')
+    text = (CASE / "config.toml").read_text()
+    config.write_text(text.replace('include = "tests/cases/datasheet/limits.toml"',
+                                   f'include = ["{shared}", "tests/cases/datasheet/limits.toml"]'))
+    found = datasheet.specs(config)
+    assert found == {**single, "far_write_low_rc": ("Far bits wrong", "far_write.bits_wrong")}
+    config.write_text(text.replace("tests/cases/datasheet/limits.toml", str(tmp_path / "nothing.toml")))
+    with pytest.raises(OSError):
+        datasheet.specs(config)

@@ -34,9 +34,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| Read access, clock to dout, farthest cell | at most 6 ns | 4.69 ns | ss_cold | met | A |
-| Read access at typical (stretch) | at most 3 ns | 2.91 ns | tt | met | A |
-| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 199 mV | fs_hot, sample 3 | met | A |
+| Read access, clock to dout, farthest cell | at most 6 ns | 4.71 ns | ss_cold | met | A |
+| Read access at typical (stretch) | at most 3 ns | 2.94 ns | tt | met | A |
+| Bitline split at sense enable, 8 mismatch samples a corner | at least 100 mV | 153 mV | ss_cold, sample 6 | met | A |
 | Read SNM, svt cell, mean minus 3 sigma at 1.62 V | at least 50 mV | 224 mV (235 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvtpg cell | at least 50 mV | 213 mV (221 mV extracted) | ff_hot | met | A, B |
 | Read SNM, lvt cell | at least 50 mV | 213 mV (213 mV extracted) | ff_hot | met | A, B |
@@ -44,9 +44,9 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Write and read back at typical | at least 32 bits | 48 of 48 | tt | met | A |
 | March C- over eight addresses | 320 bits | 320 of 320 | every corner | met | A |
 | Calibration cycles (stretch) | at most 48 | 15 | every corner | met | A |
-| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.728 mW | tt | met | A |
-| Model access error | at most 15 % | 1.03 % | fs_hot | met | A |
-| Read access of the model (own) | at most 6 ns | 4.66 ns | ss_cold | met | A |
+| Average power, 100 MHz, alternating read and write | at most 0.8 mW | 0.737 mW | tt | met | A |
+| Model access error | at most 15 % | 1.07 % | ss_cold | met | A |
+| Read access of the model (own) | at most 6 ns | 4.67 ns | ss_cold | met | A |
 | Calibration logic bench failures | 0 | 0 | logic | met | A |
 | Detector thresholds checked | at least 16 | 17 | logic | met | A |
 | Calibration logic setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.149 ns | slow | met | A |
@@ -69,31 +69,37 @@ replica column and a trimmed delay line that a small state machine calibrates at
 | Failed calibrations, power bench (own) | 0 | 0 | tt | met | A |
 | Clock edges that started no access, a trial at every code, reads and a write back to back (own) | 0 | 0 | every corner | met | A |
 | Read SNM of the extracted cells, split time and reads of the extracted slice (own) | | 213 mV, 0.215 ns, 2 of 2 | ff_hot, fs_hot | met | B |
+| Far-cell bits read back wrong, ss, 1.62 V, -40 C, low res and cap (own) | 0 | 0 | ss_cold_low_rc | met | C |
 
 The runs:
 
-- A. `.ci/run` on a clean clone of the landed design on 2026-12-26, SIGNOFF PASS (45 min 46 s of
-  wall time on 8 cores, doc/cpu_time.rst), `signoff/tsuru_buffer.toml`. The far-bit top (access
+- A. `.ci/run` on a clean clone of the landed design on 2026-12-27, SIGNOFF PASS (1 h 50 min 50 s
+  of wall time on 8 cores, doc/cpu_time.rst), `signoff/tsuru_buffer.toml`. The far-bit top (access
   and split) simulates column 31 and bit 7's periphery as the extracted slice and the replica's
   cell array extracted, with the decoder and wordline schematic. The model bench compares the
-  model with that top at each corner (access error 0.62 % at tt, 0.51 % at ss_cold, 0.28 % at
-  ff_hot, 0.32 % at sf_cold, 1.03 % at fs_hot). The flow bench routes the calibration logic on
+  model with that top at each corner (access error 0.65 % at tt, 1.07 % at ss_cold, 0.26 % at
+  ff_hot, 0.07 % at sf_cold, 0.99 % at fs_hot). The flow bench routes the calibration logic on
   sky130hd and times it with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty.
   The other benches are schematic.
 - B. The same `.ci/run`, `signoff/tsuru_core.toml` (SIGNOFF PASS): the extracted cells, slice and
   replica.
+- C. The same `.ci/run`, `signoff/tsuru_crossing.toml` (SIGNOFF PASS): the far-cell write bench on
+  the far-bit top, slice and replica extracted, at ss, 1.62 V, -40 C with low res and cap and
+  wire_c 0.81. Code 11; the far cell's write wordline peaked at 1.45 V to 1.46 V and was above half
+  supply for 454 ps to 464 ps in its four writes.
 
-`signoff run --release` passed on both configurations on 2026-12-26 on a clean clone three commits
-after run A's (documents, the generated model parameters and the datasheet and crossings scripts
-changed, no circuit or bench), and every worst figure of its spec table was the same as run A's.
+`signoff run --release` last ran on 2026-12-26, on the design before the write tap's change, and
+passed; it has not been run on this design.
 
 The datasheet (`doc/datasheet.rst`) gives every row of both runs with its source, the standby
 current, the energy an access, the leakage of each flavour and the calibrated codes, with plots
 made by `scripts/datasheet.py` from the same runs (`make datasheet`).
 
-The calibrated code lies between 4 and 13 over the split samples of run A: 4 to 7 at tt and
-sf_cold, 7 to 11 at ss_cold, 6 to 9 at ff_hot and 8 to 13 at fs_hot, so at least two codes stay
-spare at each end at every corner and sample. The path resets within a cycle at every code, with
+The calibrated code lies between 3 and 15 over the split samples of run A: 4 to 9 at tt, 5 to 13
+at ss_cold, 5 to 10 at ff_hot, 3 to 8 at sf_cold and 7 to 15 at fs_hot. One sample calibrates
+highest at every corner and took code 15, the top of the range, at fs_hot (its detector first fired
+at 14, and no calibration failed); every other corner and sample keeps at least two codes spare at
+each end. The path resets within a cycle at every code, with
 an access in the next cycle (own row `back_to_back_lost`). The open rows, with their measured figures and reasons, are
 in `signoff/pending`.
 

@@ -87,3 +87,10 @@ checks a write of the far cell as well as the split:
 
 `far_write` itself ran with 32 samples at the light-wire crossing and fs_hot only. At tt, ss_cold,
 ff_hot and sf_cold the far cell's writes with mismatch are the split bench's above.
+
+The sign-off run of `.ci/run` after the fix (eight samples a corner, the default draw) calibrated
+its sample 2 to code 15 at fs_hot, the top of the range, with 318 mV of split and no failed
+calibration. With the write tap's buf_1 fed from vdd in place of the launch chain, so that the
+chain carries no added load and the draw stays the same, the same two samples of `split` at fs_hot
+gave code 15 again for sample 2 and 9 in place of 10 for sample 1. The draw sets that code, and the
+write tap's load moves a code by at most one step; `signoff/pending` keeps the spare codes open.
