@@ -82,8 +82,10 @@ Operating range
 
 Sign-off covers five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V,
 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C), with the kit's resistor and capacitor
-corners following the process. The crossings of supply and temperature outside those five were
-run once outside sign-off (crossing runs note), and every bench met its rows there.
+corners following the process. The crossings of supply and temperature outside those five, and
+of the passives against the transistors, were run once outside sign-off (crossing runs note), and
+every bench met its rows there. The far cell's write at ss, 1.62 V, -40 C with low res and cap, where the
+wires are fast against the gates, is also an own row of sign-off (``signoff/tsuru_crossing.toml``).
 
 Timing
 ------
@@ -297,8 +299,8 @@ Known limits
   ss_cold the reset through code 15 ends about 1.0 ns before the next edge (see the note on cycle
   recovery at high codes). A faster clock than 100 MHz has not been simulated.
 * A code calibrated at 1.98 V, 105 C and then read at 1.62 V, -40 C without a new calibration kept
-  107.1 mV of split in the weakest of eight samples at ss (crossing runs, far-bit top, slice and
-  replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of
+  107.1 mV of split in the weakest of eight samples at ss (crossing runs of the design before the
+  write tap's change, far-bit top, slice and replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of
   supply and temperature of that size; the accesses wait for ready, 15 cycles.
 * The calibrated code reached 15, the top of the range, in 1 of the 40 split samples of the
   sign-off run (fs_hot, see Calibration), and in the same sample at ss, 1.62 V, -40 C with low res

@@ -86,7 +86,7 @@ The runs:
 - C. The same `.ci/run`, `signoff/tsuru_crossing.toml` (SIGNOFF PASS): the far-cell write bench on
   the far-bit top, slice and replica extracted, at ss, 1.62 V, -40 C with low res and cap and
   wire_c 0.81. Code 11; the far cell's write wordline peaked at 1.45 V to 1.46 V and was above half
-  supply for 454 ps to 464 ps in its four writes.
+  supply for 454 ps to 465 ps in its four writes.
 
 `signoff run --release` last ran on 2026-12-26, on the design before the write tap's change, and
 passed; it has not been run on this design.

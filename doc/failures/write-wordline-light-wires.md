@@ -94,3 +94,7 @@ calibration. With the write tap's buf_1 fed from vdd in place of the launch chai
 chain carries no added load and the draw stays the same, the same two samples of `split` at fs_hot
 gave code 15 again for sample 2 and 9 in place of 10 for sample 1. The draw sets that code, and the
 write tap's load moves a code by at most one step; `signoff/pending` keeps the spare codes open.
+
+The crossing runs of the current design (crossing runs note) read all 320 bits of the March bench
+at ss, 1.62 V, -40 C with low res and cap (code 10) and at ff, 1.98 V, 105 C with high res and cap
+(code 5), and the far cell's write wordline at the latter peaked at 1.61 V for 442 ps to 446 ps.
