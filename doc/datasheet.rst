@@ -80,11 +80,11 @@ Operating range
    * - Input edges
      - 100 ps from kit buffers (sky130_fd_sc_hd__buf_2, clock buf_8), as simulated
 
-Sign-off covers five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V,
-105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C), with the kit's resistor and capacitor
-corners following the process. The crossings of supply and temperature outside those five, and
-of the passives against the transistors, were run once outside sign-off (crossing runs note), and
-every bench met its rows there. The far cell's write at ss, 1.62 V, -40 C with low res and cap, where the
+Sign-off covers five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 105 C),
+sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C), with the kit's resistor and capacitor corners
+following the process. The crossings of supply and temperature outside those five, and of the
+passives against the transistors, were run once outside sign-off (crossing runs note), and every
+bench met its rows there. The far cell's write at ss, 1.62 V, -40 C with low res and cap, where the
 wires are fast against the gates, is also an own row of sign-off (``signoff/tsuru_crossing.toml``).
 
 Timing
@@ -275,9 +275,9 @@ extracted) are:
 
 No calibration failed. One mismatch sample (sample 2) calibrates to the highest code at every
 corner, and at fs_hot it took code 15, the top of the range: with cal_fail low, its detector first
-fired at code 14, one guard step below. It kept 318 mV of split. Every other corner and sample keeps at least two codes spare at each
-end of the 0 to 15 range. The logic raises ready 15 cycles after the release of rst_n at every
-corner.
+fired at code 14, one guard step below. It kept 318 mV of split. Every other corner and sample keeps
+at least two codes spare at each end of the 0 to 15 range. The logic raises ready 15 cycles after
+the release of rst_n at every corner.
 
 .. image:: plots/codes_by_corner.png
 
@@ -300,13 +300,14 @@ Known limits
   recovery at high codes). A faster clock than 100 MHz has not been simulated.
 * A code calibrated at 1.98 V, 105 C and then read at 1.62 V, -40 C without a new calibration kept
   107.1 mV of split in the weakest of eight samples at ss (crossing runs of the design before the
-  write tap's change, far-bit top, slice and replica extracted), 7 % above the 100 mV needed. Pulse rst_n to recalibrate after a change of
-  supply and temperature of that size; the accesses wait for ready, 15 cycles.
-* The calibrated code reached 15, the top of the range, in 1 of the 40 split samples of the
-  sign-off run (fs_hot, see Calibration), and in the same sample at ss, 1.62 V, -40 C with low res
-  and cap (crossing runs note), but in none of 160 further samples at the sign-off corners (32 a
-  corner, seed 101, outside sign-off). A die whose detector fires first at code 15 or never raises cal_fail and
-  holds code 15, the longest sense delay.
+  write tap's change, far-bit top, slice and replica extracted), 7 % above the 100 mV needed. Pulse
+  rst_n to recalibrate after a change of supply and temperature of that size; the accesses wait for
+  ready, 15 cycles.
+* The calibrated code reached 15, the top of the range, in 1 of the 40 split samples of the sign-off
+  run (fs_hot, see Calibration), and in the same sample at ss, 1.62 V, -40 C with low res and cap
+  (crossing runs note), but in none of 160 further samples at the sign-off corners (32 a corner,
+  seed 101, outside sign-off). A die whose detector fires first at code 15 or never raises cal_fail
+  and holds code 15, the longest sense delay.
 * Setup and hold times of the inputs have not been characterised (see Timing).
 * Retention at a reduced supply is not supported.
 * Figures named as the model's come from the real-number model (``rtl/tsuru_buffer_model.sv``),

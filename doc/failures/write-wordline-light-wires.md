@@ -92,8 +92,9 @@ The sign-off run of `.ci/run` after the fix (eight samples a corner, the default
 its sample 2 to code 15 at fs_hot, the top of the range, with 318 mV of split and no failed
 calibration. With the write tap's buf_1 fed from vdd in place of the launch chain, so that the
 chain carries no added load and the draw stays the same, the same two samples of `split` at fs_hot
-gave code 15 again for sample 2 and 9 in place of 10 for sample 1. The draw sets that code, and the
-write tap's load moves a code by at most one step; `signoff/pending` keeps the spare codes open.
+gave code 15 again for sample 2 and 9 in place of 10 for sample 1. The draw sets that code, and in
+the runs compared the write tap's load moved a code by one step or none; `signoff/pending` keeps
+the spare codes open.
 
 The crossing runs of the current design (crossing runs note) read all 320 bits of the March bench
 at ss, 1.62 V, -40 C with low res and cap (code 10) and at ff, 1.98 V, 105 C with high res and cap
